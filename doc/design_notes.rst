@@ -71,3 +71,74 @@ Noise figures could not be read with meas
 
 ngspice 45 refuses meas on a noise plot. The noise testbenches run one-point
 noise analyses at 30 Hz and 1 kHz and read the spectral density directly.
+
+Leaf schematics could not be read
+---------------------------------
+
+The first leaf schematics were grids of unwired symbols joined by net labels,
+typed out by a script, so no topology could be read in xschem. Each leaf was
+redrawn as a wired schematic with the supplies at the top and bottom,
+and the script and its equality test were removed. Before any size changed,
+each redrawn cell was netlisted by `tclsh scripts/netlist.tcl` and compared
+with the netlist written from the old schematic by
+`netgen -batch lvs` with the kit's sky130A_setup.tcl. All four cells gave
+"Circuits match uniquely" with no property errors, and fw_output_stage's
+netlist was identical byte for byte.
+
+Sinks at 24 um length had no model
+----------------------------------
+
+The first pass at the noise stretch kept the sinks' W/L and scaled their area
+by 1.4, which asked for a length of 24 um. ngspice stopped with "could not find
+a valid modelname", because the kit's nfet_01v8_lvt bins end at L = 20 um. The
+sinks stay at 20 um a device, two in series, and take the extra area in width.
+
+Wider sinks starved the bias branches
+-------------------------------------
+
+Widening the folding sinks by 1.5 with only their replica (MN3, MN6) scaled to
+match lowered VBN by 38 mV at ff_hot (541 to 503 mV, one-point operating run).
+The other devices on VBN (MN5 and MN7 for VBPC, MA3 and MA7 for VABP) then ran
+below their currents, so the output stage idled at 8.4 uA instead of 10.3 uA at
+tt and the open-loop gain at ff_hot fell from 94.8 to 89.2 dB. Every device
+gated by VBN is now scaled with the sinks, and the currents and gain are back
+to their first-cut values.
+
+Noise stretch
+-------------
+
+The first cut gave 95.1 nV/rtHz at 30 Hz at tt against the stretch of 80, with
+the sinks at 50%, the pair at 35% and the mirror at 14% of the noise power.
+The pass took area first, on the devices that the ranking names. Each attempt
+was run on the schematic with `signoff sim signoff/foul_weather.toml noise
+--corner tt`, the wire estimates still in the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 30 Hz noise at tt (nV/rtHz)
+     - Result
+   * - 1
+     - pair 1400/2 um, sinks 224/20 um with their replica MN3 and MN6, mirror
+       48/9.6 um (about 1.4 times the area)
+     - 80.04
+     - missed by 0.04
+   * - 2
+     - pair 1500/2 um, sinks 240/20 um with MN3 and MN6 only, mirror 50/10 um
+       (1.5 times)
+     - 76.98
+     - rejected, because VBN fell and starved the other bias branches (see
+       above)
+   * - 3
+     - attempt 2 with every VBN-gated bias device scaled by 1.5
+     - 77.75
+     - kept
+
+Attempt 3 gives 77.7, 79.1 and 79.1 nV/rtHz at tt, ss_cold and ff_hot, with
+every other row held at the three corners and 41.98 uA at tt. The ranking at
+tt is then the sinks 50%, the pair 35%, the mirror 13% and the cascodes 2%, so
+the sinks still lead. The core's gate area rose from 17,770 to 26,530 um2 and
+the bias cell's by 1,600 um2. The pair's fingers are 25 um (60 a device) and
+the sinks' 24 um (10 a device), the widths that the layout draws.
