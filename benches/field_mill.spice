@@ -1,11 +1,14 @@
-fw_tia full-scale field-mill square wave
+fw_tia field-mill square wave, full scale unless field_kvm is set
 .include $ROOT/spice/fw_amplifier.spice
 .include $ROOT/spice/fw_tia.spice
 .param high_range=1
-.param full_scale={high_range > 0.5 ? 76.3n : 763n}
+.param field_kvm={high_range > 0.5 ? 20 : 200}
+* the vanes give 3.815 pA for each V/m of field
+.param full_scale={3.815p*1000*field_kvm}
 .param period={1/30}
 .param delay=0.5m
 .csparam high_range={high_range}
+.csparam field_kvm={field_kvm}
 .csparam full_scale={full_scale}
 .csparam period={period}
 .csparam delay={delay}
