@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEM ?= xschem
-export PDK_ROOT PDK XSCHEM
+PYTHON_EXE ?= python3
+export PDK_ROOT PDK XSCHEM PYTHON_EXE
 
 CELLS = fw_bias fw_input_stage fw_output_stage fw_feedback
-CONFIGS = signoff/foul_weather.toml
+CONFIGS = signoff/foul_weather.toml signoff/core.toml
 
-.PHONY: all netlist test check crossings noise-ranking leakage clean
+.PHONY: all netlist layout layout-png test check crossings noise-ranking leakage clean
 .NOTPARALLEL:
 
 all: netlist
@@ -15,10 +16,19 @@ all: netlist
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)
 
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/fw_input_stage.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/fw_input_stage.tcl </dev/null
+	test -s build/layout/fw_input_stage.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/fw_input_stage.gds doc/fw_input_stage_layout.png
+
 test:
 	tclsh tests/run.tcl
 
-check: netlist test
+check: netlist layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 crossings: netlist

@@ -142,3 +142,51 @@ tt is then the sinks 50%, the pair 35%, the mirror 13% and the cascodes 2%, so
 the sinks still lead. The core's gate area rose from 17,770 to 26,530 um2 and
 the bias cell's by 1,600 um2. The pair's fingers are 25 um (60 a device) and
 the sinks' 24 um (10 a device), the widths that the layout draws.
+
+With the wire estimates taken out of the schematic and the core extracted from
+its layout, the same design gives 77.7, 79.6 and 78.8 nV/rtHz at tt, ss_cold
+and ff_hot in `signoff run signoff/foul_weather.toml`, so the stretch is met at
+tt. The core holds no resistor, and its gate area is 26,530 um2.
+
+Guard-ring corners broke the contact rules
+------------------------------------------
+
+The first drawn core gave 272 contact spacing errors (ct.2 in the kit's
+KLayout deck, mcon.2 in Magic) and 46 metal1 width errors, all at guard-ring
+corners. With via coverage at 100% on all four sides, the generator's rings
+put contact cuts corner to corner and leave notched metal1. The rings now take
+75% coverage on each side, and the layout script draws a metal1 frame over
+every ring.
+
+Small metal1 holes where four rings met
+---------------------------------------
+
+Joining neighbouring rings with one short metal1 bridge per pair of cells left
+11 enclosed holes below the minimum area (m1.7) where four rings met. One
+metal1 bar now runs the whole gap between two rows.
+
+Ring frames shorted VDD to VSS and GP
+-------------------------------------
+
+LVS found VDD shorted to VSS and GP. The ring frames had been drawn at each
+device's first position, before the cells were moved to their final heights.
+The frames are now drawn last, from the final positions.
+
+A helper procedure hid a Magic command
+--------------------------------------
+
+A procedure named snap in the layout script replaced Magic's own snap command,
+which the kit's device generator calls, and the generator then failed. The
+procedure was renamed. The failure also showed that a Tcl error in the script
+leaves no GDS, so `make layout` fails.
+
+The core is larger than planned
+-------------------------------
+
+The plan allowed about 0.03 mm2 for the core, and the drawn core takes
+45,047 um2 (`signoff run signoff/core.toml`, figure fw_input_stage.area_um2).
+The noise stretch added about 8,800 um2 of gate area, and the folding sinks
+alone take about 248 by 104 um. Ten fingers a sink cannot be placed exactly
+symmetric on one or two rows with every group ending on VSS, so the sinks are
+drawn as four rows of two-finger stacks, point symmetric about the centre of
+the array.
