@@ -33,11 +33,12 @@ case 8. No limit of the specification was eased for any of them.
        own, because their overdrive is capped near 0.15 V and the NMOS flicker
        is higher than the PMOS's.
      - serious
-     - Sinks sized from a .noise ranking. Each sink is two low-Vt NMOS of
-       160/20 um in series (6400 um2, 40 um of length), which took the sinks
-       from 89% to under 55% of the noise power.
-     - input_noise_30hz at every corner. The per-device ranking as a make
-       target is not built yet and stands in the pending list.
+     - Sinks sized from a .noise ranking. Each sink is two low-Vt NMOS in
+       series, now 240/20 um each (9600 um2, 40 um of length), which took the
+       sinks from 89% to about 50% of the noise power.
+     - input_noise_30hz at every corner, and `make noise-ranking`, which
+       prints each device's share of the 30 Hz noise power at the three
+       corners.
    * - 3
      - Output devices in deep weak inversion pin GP and GN near the thresholds,
        so no pairing of devices keeps the class-AB control, the cascodes and
@@ -74,8 +75,8 @@ case 8. No limit of the specification was eased for any of them.
      - T-switches for force and sense, with the midpoint tied to VCM while the
        range is off. The reference resistance of the field-mill testbench is
        the selected resistor's own voltage over its own current.
-     - transimpedance at ff_hot with that reference. The record of a 10 kV/m
-       run at ff_hot is not made yet and stands in the pending list.
+     - transimpedance at ff_hot with that reference, and `make leakage`, the
+       record of a 10 kV/m run at ff_hot with its reference resistance.
    * - 7
      - Switches sized at the 0.5 V quiescent point reach hundreds of kilohms at
        0.83 V at ss_cold, so the top plateau clips and the sense drop triples.
@@ -93,5 +94,60 @@ case 8. No limit of the specification was eased for any of them.
      - Once fw_input_stage is drawn, the loop testbench simulates the
        fw_input_stage netlist extracted in the same CI run, fails when that
        netlist is missing, and labels both figures as extracted.
-     - Not built yet. Until the layout exists the two rows are measured on the
-       schematic core and stand in the pending list under extracted-core.
+     - open_loop_gain and phase_margin, which name fw_input_stage, so
+       signoff simulates the core extracted from build/layout in the same run
+       and fails when the layout is missing.
+
+Second round
+------------
+
+A second reviewer read the specification, the plan's sections on layout, the
+model, the datasheet and verification outside CI, and the netlists of the
+first cut, and worked cases by hand without simulating. The numbers below are
+that reviewer's. Its case 8, the model-moving fault, is covered with the model.
+Case 12 was found when the first-cut leaf schematics were opened in xschem.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The input pair's 50 um fingers with n-taps only at the array's ends put
+       the middle of each finger 25 um or more from a tap, which Magic's
+       latch-up rules (LU.2, LU.3) refuse beyond 15 um.
+     - serious
+     - Fingers of 25 um (60 a device), each unit in its own n+ guard ring, and
+       the schematic netlisted with the same finger width.
+     - DRC of signoff/core.toml, in the kit's KLayout deck and Magic's full
+       rules.
+   * - 10
+     - Interdigitated unit stacks of the sinks have separate midpoints, so LVS
+       sees 8 devices a side against the schematic's 2.
+     - serious
+     - Every midpoint of a side strapped to one net (S1, S2) on metal.
+     - LVS of signoff/core.toml.
+   * - 11
+     - Degeneration of the sinks and the mirror reaches only 81 to 86 nV/rtHz
+       within the headroom, and the kit's res_high_po model has no flicker
+       noise, so .noise would credit the whole cut.
+     - moderate
+     - The noise pass took area instead (pair, sinks and mirror about 1.5
+       times larger). No resistor carries DC in the signal path. The feedback
+       resistors carry only the signal current, and the kit's res_high_po
+       model gives them no 1/f noise under signal. The bias resistor RB sets
+       the reference current outside the signal path.
+     - input_noise_30hz_stretch at tt, and `make noise-ranking` at the three
+       corners.
+   * - 12
+     - The leaf schematics were grids of unwired symbols joined by net labels,
+       typed out by a script, so no topology could be read in xschem.
+     - serious
+     - Each leaf is drawn as a wired schematic and edited as one. The script
+       was removed after netgen matched the new netlists to the old.
+     - `make netlist` from the drawn schematics, and netgen's match recorded in
+       the design notes.

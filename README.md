@@ -43,59 +43,68 @@ enters the gain, and the idle range floats at the potential of IN.
 
 ## Results
 
-Every figure below is from the schematic netlists (estimated wire loads,
-junction areas, kit resistors and capacitors), in the run
-`signoff run signoff/foul_weather.toml`. None is from an extracted layout yet,
-and the real-number model is not built yet.
+The figures below come from `signoff run signoff/foul_weather.toml`, in which
+every testbench simulates fw_input_stage as extracted from its layout (wiring
+capacitance included) and fw_bias, fw_output_stage and fw_feedback from their
+schematic netlists. signoff labels such rows "on the schematic" because three
+of the four leaves are not drawn. The real-number model is not built yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input noise at 30 Hz (nV/rtHz) | at most 150 (80 stretch at tt) | 95.1 | 97.2 | 96.0 |
-| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.70 | 0.61 | 0.80 |
-| open-loop gain, both ranges (dB) | at least 85 | 109.9 | 107.8 | 94.8 |
-| phase margin, high range (deg) | at least 55 | 78.7 | 78.3 | 78.3 |
-| phase margin, low range (deg) | at least 55 | 69.7 | 70.1 | 68.5 |
-| peak against current times own resistance, high range (%) | ±1 | -0.013 | -0.075 | -0.010 |
-| peak against current times own resistance, low range (%) | ±1 | 0.055 | -0.047 | 0.039 |
-| peak against 4 Mohm and 400 kohm (%) | ±1 at tt | -0.014, 0.055 | 6.9, 6.9 | -8.8, -8.8 |
-| worst of 40 mismatch samples, high range (%) | ±1 | | -0.078 | |
-| supply current (uA) | at most 60 at tt | 41.9 | 28.3 | 57.4 |
-| output error 2 ms after a 1 us or 10 ms supply ramp (mV) | ±20 | -0.04 | -0.05 | 0.04 |
+| input noise at 30 Hz (nV/rtHz) | at most 150 (80 stretch at tt) | 77.7 | 79.6 | 78.8 |
+| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 |
+| open-loop gain, both ranges (dB) | at least 85 | 109.8 | 107.6 | 94.8 |
+| phase margin, high range (deg) | at least 55 | 78.1 | 77.9 | 77.5 |
+| phase margin, low range (deg) | at least 55 | 67.8 | 68.7 | 66.2 |
+| peak against current times own resistance, high range (%) | ±1 | -0.013 | -0.076 | -0.010 |
+| peak against current times own resistance, low range (%) | ±1 | 0.053 | -0.051 | 0.026 |
+| peak against 4 Mohm and 400 kohm (%) | ±1 at tt | -0.014, 0.053 | | |
+| worst of 40 mismatch samples, high range (%) | ±1 at ss_cold | | -0.078 | |
+| supply current (uA) | at most 60 at tt | 42.0 | | |
+| output error 2 ms after a 1 us or 10 ms supply ramp (mV) | ±20 | -0.04 | -0.04 | 0.04 |
+| real-number model against the transistors at 10 kV/m (%) | ±2 | | | |
 
-The transimpedance at ss_cold and ff_hot follows the corner's own res_high_po
-(4.28 and 3.65 Mohm), which the specification holds only at tt. The model is
-not built, so model agreement has no figure. The review figures printed by the
-same run are:
+The specification holds the absolute transimpedance only at tt, because
+res_high_po moves with the corner. The model is not built, so model agreement
+has no figure. The last line of this run is SIGNOFF OPEN, with only the model's
+row open.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| tail source Vsd (mV) | 939 | 551 | 1300 |
-| loop crossover, high and low range (kHz) | 56, 153 | 42, 114 | 69, 190 |
-| output stage quiescent current (uA) | 10.3 | 6.4 | 14.6 |
-| sense switch drop at the top plateau (mV) | 0.09 | 0.50 | 0.06 |
-| bias core branch current (uA) | 1.96 | 1.36 | 2.65 |
-| start-up pull-up current once running (uA) | 0.18 | 0.10 | 0.28 |
+signoff/core.toml judges the drawn core alone and ends SIGNOFF PASS: no DRC
+error in the kit's KLayout deck or in Magic's full rules, a unique LVS match,
+45,047 um2 of core area, 3.5 pF of extracted wiring, and 79.6 nV/rtHz of input
+noise at 30 Hz at ss_cold, the worst corner. Its planted fault, one pair unit
+drawn on the wrong side, fails LVS. The layout is described in doc/layout.rst.
+
+The crossings of the specification's ranges, the noise ranking by device and
+the 10 kV/m leakage run at ff_hot are recorded in doc/records.rst.
 
 ## Building and checking
 
 `make` writes the leaf netlists from the schematics and runs the field-mill
 transient at tt, which prints the output peak (peak_mv) in both ranges.
-`make check` writes the netlists, runs the project's own tests and then the
-sign-off. CI runs `.ci/run`, which installs what is missing and calls
-`make check`.
+`make layout` draws the core into build/layout/fw_input_stage.gds.
+`make check` writes the netlists, draws the core, runs the project's own tests
+and then both sign-off configurations. CI runs `.ci/run`, which installs what
+is missing and calls `make check`, and prints signoff/pending. A whole CI run
+took CI_MINUTES on this machine's 8 cores. `make crossings`,
+`make noise-ranking` and `make leakage` write the records, and
+`make layout-png` renders the layout picture.
 
-The project needs ngspice, xschem, Tcl with tcllib, the sky130A kit under
-$PDK_ROOT, and signoff, the sign-off command that judges every row of the
+The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl with tcllib,
+the sky130A kit under $PDK_ROOT, Python with the klayout module for the
+layout picture, and signoff, the sign-off command that judges every row of the
 specification over corners and mismatch. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending with its reason. Until the core is drawn and the model is
-built, the run ends OPEN.
+signoff/pending with its reason. Until the model is built, the run of
+signoff/foul_weather.toml ends OPEN.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf-cell schematics and symbols, typed out by scripts/make_schematics.tcl |
+| xschem/ | leaf-cell schematics and symbols, the source of the leaf netlists |
+| layout/ | fw_input_stage.tcl, the Magic script that draws the core |
 | spice/ | fw_amplifier and fw_tia, hand-written |
 | benches/ | ngspice testbenches, one a row of the specification |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
+| scripts/ | netlisting, records and the layout picture |
 | tests/ | the project's own tests and the planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the layout, records, design review and design notes |
