@@ -7,11 +7,13 @@ fw_tia field-mill square wave, full scale unless field_kvm is set
 .param full_scale={3.815p*1000*field_kvm}
 .param period={1/30}
 .param delay=0.5m
+.param plot_data=0
 .csparam high_range={high_range}
 .csparam field_kvm={field_kvm}
 .csparam full_scale={full_scale}
 .csparam period={period}
 .csparam delay={delay}
+.csparam plot_data={plot_data}
 
 vdd vdd 0 {vdd}
 vcm vcm_source 0 0.5
@@ -52,6 +54,9 @@ else
   let sense_mv = (v(xtia.xfb.nl) - v(out))*1e3
 end
 let out_mv = v(out)*1e3
+if plot_data > 0.5
+  wrdata square_wave.txt out_mv
+end
 
 * output peak over the last period
 meas tran out_max_mv max out_mv from=$&last_start to=$&last_end

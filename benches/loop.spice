@@ -1,6 +1,8 @@
 fw_amplifier and fw_feedback loop gain by Tian's two-injection probe
 .include $ROOT/spice/fw_amplifier.spice
 .param high_range=1
+.param plot_data=0
+.csparam plot_data={plot_data}
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vcm vcm_source 0 dc 0.5 pwl(0 0 10u 0.5)
@@ -45,6 +47,9 @@ let current_ratio = i(vprobe)/(1 - i(vprobe))
 let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_db = db(loop_gain)
 let loop_phase = cph(loop_gain)*180/pi
+if plot_data > 0.5
+  wrdata loop_response.txt loop_db loop_phase
+end
 
 * gain a decade below the -3 dB point
 let pole_level = loop_db[0] - 3

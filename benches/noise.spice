@@ -1,5 +1,7 @@
 fw_amplifier input noise as a unity-gain follower
 .include $ROOT/spice/fw_amplifier.spice
+.param plot_data=0
+.csparam plot_data={plot_data}
 
 vdd vdd 0 {vdd}
 
@@ -38,5 +40,15 @@ echo "en_30hz_nv = $&en_30hz_nv"
 noise v(amp_out) vcm lin 1 1k 1k
 let en_1khz_nv = inoise_spectrum*1e9
 echo "en_1khz_nv = $&en_1khz_nv"
+
+* density for the datasheet plot
+if plot_data > 0.5
+  noise v(amp_out) vcm dec 10 1 100k
+  * the one-point runs above made noise1 and noise2, and the sweep leaves
+  * its integrated plot current, so its spectrum is noise3
+  setplot noise3
+  let density_nv = inoise_spectrum*1e9
+  wrdata noise_density.txt density_nv
+end
 .endc
 .end
