@@ -7,7 +7,7 @@ export PDK_ROOT PDK XSCHEM PYTHON_EXE
 CELLS = fw_bias fw_input_stage fw_output_stage fw_feedback
 CONFIGS = signoff/foul_weather.toml signoff/core.toml
 
-.PHONY: all netlist layout layout-png test check crossings noise-ranking leakage clean
+.PHONY: all netlist layout layout-png plots test check crossings noise-ranking leakage linearity overload range-change range-pin clean
 .NOTPARALLEL:
 
 all: netlist
@@ -25,20 +25,35 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/fw_input_stage.gds doc/fw_input_stage_layout.png
 
+plots: layout-png linearity
+	tclsh scripts/plots.tcl
+
 test:
 	tclsh tests/run.tcl
 
 check: netlist layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-crossings: netlist
+crossings: netlist layout
 	tclsh scripts/records.tcl crossings
 
-noise-ranking: netlist
+noise-ranking: netlist layout
 	tclsh scripts/records.tcl noise-ranking
 
-leakage: netlist
+leakage: netlist layout
 	tclsh scripts/records.tcl leakage
+
+linearity: netlist layout
+	tclsh scripts/records.tcl linearity
+
+overload: netlist layout
+	tclsh scripts/records.tcl overload
+
+range-change: netlist layout
+	tclsh scripts/records.tcl range-change
+
+range-pin: netlist layout
+	tclsh scripts/records.tcl range-pin
 
 clean:
 	rm -rf build

@@ -190,3 +190,78 @@ alone take about 248 by 104 um. Ten fingers a sink cannot be placed exactly
 symmetric on one or two rows with every group ending on VSS, so the sinks are
 drawn as four rows of two-finger stacks, point symmetric about the centre of
 the array.
+
+The first model took 20 s a run
+-------------------------------
+
+The model first stepped its seven states with matrix loops at a 0.25 us step,
+and one 70 ms run took 20 s in vvp. Each step is now the exact propagator of
+the linear loop, computed once a range and unrolled into three rows, at a
+1 us step, so a run takes 1.5 s and the peak is the same to seven digits
+from 0.1 to 2 us.
+
+The second pole read at -135 degrees was too low
+------------------------------------------------
+
+Reading the non-dominant pole where the open-loop phase reaches -135 degrees
+gave 0.64 MHz at tt, because the poles above 1 MHz pull that point down. The
+model bench now fits pole2_hz to the excess phase at 100 kHz, near the loop
+crossover, and takes gbw_hz as the gain times the frequency at 10 kHz.
+
+The follower slew read a false spike
+------------------------------------
+
+As a unity-gain follower the amplifier rings (-158 degrees at its unity-gain
+frequency at tt), and the input edge gave a false slew of 1e6 V/s. The slew
+is taken open loop instead, from 30 to 70% of the swing, the worse of the
+rising and falling edges.
+
+Figures after a dc run were lost
+--------------------------------
+
+Vectors made with let after a dc analysis were empty once the next ac
+analysis ran in the same deck. The block decks of the model bench echo each
+figure as soon as it is made.
+
+The agreement was rounded to zero
+---------------------------------
+
+The closed-loop deck echoed transistor_peak_v with six digits, so the
+agreement came out as exactly 0 at tt. The deck prints it with nine digits
+(numdgt), and the agreement is -0.00007% at tt.
+
+Icarus 12 cannot run the model testbench
+----------------------------------------
+
+The Icarus in /usr/bin is version 12, which has no $fgets into a string and
+refuses the testbench. The project runs Icarus 13 (/usr/local/bin here). Under
+Icarus 12 the model tests fail rather than pass.
+
+RANGE at mid-supply left the range undefined
+--------------------------------------------
+
+With RANGE held at half the supply, the first cut's input inverter (2/0.15 um
+over 1/0.15 um, switching near VDD/2) left the switch gates at mid-rail (0.55 V
+at tt, 0.88 V at ff_hot), the range undefined and the supply current 27 uA
+higher at tt and 136 uA higher at ff_hot, where the output went to the rail
+under a 38 nA test current (`make range-pin`). A floating pin followed the
+pad's leakage. RANGE now has a weak pull-down of two nfet_01v8 of 0.42/15 um
+in series, and the input inverter is a pfet_01v8_lvt of 0.42/0.5 um over an
+nfet_01v8 of 0.42/15 um, which switches at 0.57 to 0.76 of VDD. A floating or
+mid-supply pin selects the low range, with at most 0.62 uA more supply
+current, and a pin held high sources about 2 uA into the pull-down.
+
+A 20 um input device had no operating point
+-------------------------------------------
+
+An nfet_01v8 of 0.42/20 um in the RANGE input gave a singular matrix at zero
+bias at ss_cold, which breaks every start from zero supply. The device is
+15 um long, which converges (0.6/20 um also does).
+
+The kit's diodes failed as input clamps
+---------------------------------------
+
+The overload testbench first clamped IN with diode_pw2nd_05v5 and
+diode_pd2nw_05v5, which gave implausible currents here and drove the output to
+the rail. It uses a gate-grounded nfet_01v8 and a pfet_01v8 with its gate at
+VDD (10/0.5 um) instead.

@@ -4,11 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {range inverters} 60 -230 0 0 0.3 0.3 {}
-T {static, twice the n width} 80 -165 0 0 0.16 0.16 {layer=13}
-T {static, twice the n width} 280 -165 0 0 0.16 0.16 {layer=13}
-T {static, minimum length} 80 140 0 0 0.16 0.16 {layer=13}
-T {static, minimum length} 280 140 0 0 0.16 0.16 {layer=13}
+T {RANGE input} 60 -230 0 0 0.3 0.3 {}
+T {low Vt against the long n device,
+so the input switches at 0.57 to
+0.76 VDD and reads VDD/2 as low} 180 -200 0 0 0.16 0.16 {layer=13}
+T {static, twice the n width} 400 -165 0 0 0.16 0.16 {layer=13}
+T {L = 15 keeps VDD/2 at the
+input under 1 uA; at W = 0.42
+the model of L = 20 is singular
+at zero bias at ss_cold} 200 140 0 0 0.16 0.16 {layer=13}
+T {static, minimum length} 400 140 0 0 0.16 0.16 {layer=13}
+T {gates at VDD, two L = 15 in
+series: a floating pad reads as
+the low range, which never clips,
+for 2 uA from a RANGE held high} 0 140 0 0 0.16 0.16 {layer=13}
 T {high range (RANGE high)} 750 -300 0 0 0.3 0.3 {}
 T {inner gates have their drains on the node, one diffusion strip fewer,
 so less junction leakage flows from an idle node into IN} 1110 -295 0 0 0.16 0.16 {layer=13}
@@ -76,41 +85,48 @@ T {carries the low half, kept narrow
 because its drain junction leaks
 from an idle node} 1770 710 0 0 0.16 0.16 {layer=13}
 T {wire estimates} 0 410 0 0 0.3 0.3 {}
-N 0 -120 140 -120 {lab=VDD}
-N 140 -120 230 -120 {lab=VDD}
-N 230 -120 340 -120 {lab=VDD}
-N 340 -120 430 -120 {lab=VDD}
-N 140 -120 140 -90 {lab=VDD}
-N 140 -60 230 -60 {lab=VDD}
-N 230 -120 230 -60 {lab=VDD}
-N 340 -120 340 -90 {lab=VDD}
-N 340 -60 430 -60 {lab=VDD}
-N 430 -120 430 -60 {lab=VDD}
-N 0 120 140 120 {lab=VSS}
-N 140 120 230 120 {lab=VSS}
-N 230 120 340 120 {lab=VSS}
-N 340 120 430 120 {lab=VSS}
-N 140 90 140 120 {lab=VSS}
-N 140 60 230 60 {lab=VSS}
-N 230 60 230 120 {lab=VSS}
-N 340 90 340 120 {lab=VSS}
-N 340 60 430 60 {lab=VSS}
-N 430 60 430 120 {lab=VSS}
+N 0 -120 260 -120 {lab=VDD}
+N 260 -120 350 -120 {lab=VDD}
+N 350 -120 460 -120 {lab=VDD}
+N 460 -120 550 -120 {lab=VDD}
+N 260 -120 260 -90 {lab=VDD}
+N 260 -60 350 -60 {lab=VDD}
+N 350 -120 350 -60 {lab=VDD}
+N 460 -120 460 -90 {lab=VDD}
+N 460 -60 550 -60 {lab=VDD}
+N 550 -120 550 -60 {lab=VDD}
+N 0 120 80 120 {lab=VSS}
+N 80 120 170 120 {lab=VSS}
+N 170 120 260 120 {lab=VSS}
+N 260 120 350 120 {lab=VSS}
+N 350 120 460 120 {lab=VSS}
+N 460 120 550 120 {lab=VSS}
+N 80 30 170 30 {lab=VSS}
+N 80 90 170 90 {lab=VSS}
+N 170 30 170 90 {lab=VSS}
+N 170 90 170 120 {lab=VSS}
+N 260 90 260 120 {lab=VSS}
+N 260 60 350 60 {lab=VSS}
+N 350 60 350 120 {lab=VSS}
+N 460 90 460 120 {lab=VSS}
+N 460 60 550 60 {lab=VSS}
+N 550 60 550 120 {lab=VSS}
 N 0 0 80 0 {lab=RANGE}
-N 80 -60 80 0 {lab=RANGE}
-N 80 0 80 60 {lab=RANGE}
-N 80 -60 100 -60 {lab=RANGE}
-N 80 60 100 60 {lab=RANGE}
-N 140 -30 140 0 {lab=RANGE_INV}
-N 140 0 140 30 {lab=RANGE_INV}
-N 140 0 280 0 {lab=RANGE_INV}
-N 280 -60 280 0 {lab=RANGE_INV}
-N 280 0 280 60 {lab=RANGE_INV}
-N 280 -60 300 -60 {lab=RANGE_INV}
-N 280 60 300 60 {lab=RANGE_INV}
-N 340 -30 340 0 {lab=RANGE_BUF}
-N 340 0 340 30 {lab=RANGE_BUF}
-N 340 0 460 0 {lab=RANGE_BUF}
+N 80 0 200 0 {lab=RANGE}
+N 200 -60 200 0 {lab=RANGE}
+N 200 0 200 60 {lab=RANGE}
+N 200 -60 220 -60 {lab=RANGE}
+N 200 60 220 60 {lab=RANGE}
+N 260 -30 260 0 {lab=RANGE_INV}
+N 260 0 260 30 {lab=RANGE_INV}
+N 260 0 400 0 {lab=RANGE_INV}
+N 400 -60 400 0 {lab=RANGE_INV}
+N 400 0 400 60 {lab=RANGE_INV}
+N 400 -60 420 -60 {lab=RANGE_INV}
+N 400 60 420 60 {lab=RANGE_INV}
+N 460 -30 460 0 {lab=RANGE_BUF}
+N 460 0 460 30 {lab=RANGE_BUF}
+N 460 0 480 0 {lab=RANGE_BUF}
 N 0 260 600 260 {lab=AMP_OUT}
 N 600 0 600 260 {lab=AMP_OUT}
 N 600 260 600 520 {lab=AMP_OUT}
@@ -267,12 +283,16 @@ C {iopin.sym} 0 320 0 1 {name=p4 lab=IN sim_pinnumber=4}
 C {ipin.sym} 0 370 0 0 {name=p5 lab=VCM sim_pinnumber=5}
 C {opin.sym} 2000 260 0 0 {name=p6 lab=OUT sim_pinnumber=6}
 C {ipin.sym} 0 0 0 0 {name=p7 lab=RANGE sim_pinnumber=7}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MINV1P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=MINV1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MINV2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=MINV2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 270 0 0 0 {name=l1 sig_type=std_logic lab=RANGE_INV}
-C {lab_pin.sym} 460 0 0 1 {name=l2 sig_type=std_logic lab=RANGE_BUF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -60 0 0 {name=MINV1P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MINV1N L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -60 0 0 {name=MINV2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=MINV2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 30 0 0 {name=MPD1 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 90 0 0 {name=MPD2 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 30 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 40 90 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 390 0 0 0 {name=l1 sig_type=std_logic lab=RANGE_INV}
+C {lab_pin.sym} 480 0 0 1 {name=l2 sig_type=std_logic lab=RANGE_BUF}
 C {lab_pin.sym} 740 -180 0 0 {name=l3 sig_type=std_logic lab=RANGE_INV}
 C {lab_pin.sym} 740 180 0 0 {name=l4 sig_type=std_logic lab=RANGE_BUF}
 C {lab_pin.sym} 740 340 0 0 {name=l5 sig_type=std_logic lab=RANGE_BUF}
