@@ -5,6 +5,8 @@ These runs lie outside the sign-off. Each is a make target that calls
 `signoff sim` through scripts/records.tcl, writes its figures to
 build/records/, and stops with an error when a testbench prints no figures or
 a line that is not a list of figures. A missed row is part of the record.
+The linearity, overload, range-change and RANGE-pin records are given in the
+datasheet.
 
 Crossings
 ---------
@@ -78,7 +80,7 @@ leaves are simulated from their schematics.
      - 68.2, 79.0
    * - peak against current times own resistance, low and high range (%)
      - within 1
-     - -0.043, -0.062
+     - -0.043, -0.063
      - 0.050, -0.019
      - 0.227, -0.045
      - 0.035, -0.021
@@ -87,11 +89,11 @@ leaves are simulated from their schematics.
      - 32.3
      - 53.4
      - 37.8
-     - 40.6
+     - 40.5
    * - output error after the supply ramp, worst of 1 us and 10 ms (mV)
      - within 20
-     - 0.05
-     - 0.21
+     - 0.04
+     - 0.03
      - 0.05
      - 0.02
 

@@ -68,3 +68,31 @@ draw noise_density.gp [dict create tt [dict get $densities tt] ss [dict get $den
 # loop gain and phase, both ranges
 lassign [simulate loop tt loop_response.txt] low high
 draw loop_response.gp [dict create high $high low $low out doc/loop_response.png]
+
+# linearity error against field, from the linearity record
+set record [file join build records linearity.txt]
+if {![file isfile $record]} {
+    fail "no $record: run make linearity first"
+}
+set channel [open $record]
+set text [read $channel]
+close $channel
+set data {}
+foreach line [split $text \n] {
+    if {[regexp {^(transistors|model)\s+(high|low)\s+(\S+)\s+\S+\s+\S+\s+(\S+)$} $line -> source range field error]} {
+        dict lappend data $source.$range "$field $error"
+    }
+}
+set files {}
+foreach key {transistors.high transistors.low model.high model.low} {
+    if {![dict exists $data $key] || [llength [dict get $data $key]] < 5} {
+        fail "$record holds fewer than five $key points"
+    }
+    set path [file join build plots linearity.$key.dat]
+    set channel [open $path w]
+    puts $channel [join [lsort -real -index 0 [dict get $data $key]] \n]
+    close $channel
+    dict set files $key $path
+}
+draw linearity.gp [dict create high [dict get $files transistors.high] low [dict get $files transistors.low] \
+    model_high [dict get $files model.high] model_low [dict get $files model.low] out doc/linearity.png]

@@ -1,0 +1,440 @@
+foul-weather datasheet
+======================
+
+foul-weather is a two-range transimpedance front end on SKY130 for the sense
+electrode of a field mill. The rotating vanes chop the atmospheric field at
+30 Hz into a square-wave current of ±3.815 pA per V/m from a 100 pF source,
+and foul-weather turns it into a voltage around the 0.5 V input common mode
+for a demodulator and an ADC. A static pin selects 4 Mohm for 0 to 20 kV/m
+or 400 kohm for up to 200 kV/m, both with about 0.31 V peak at full scale.
+There is no trim and no control logic.
+
+The amplifier is a PMOS-input folded cascode (fw_input_stage) with a floating
+class-AB output stage (fw_output_stage) and Miller compensation, biased by a
+weak-inversion beta multiplier with start-up (fw_bias). The feedback network
+(fw_feedback) holds one res_high_po resistor and one cap_mim_m3_1 capacitor a
+range, with a force T-switch inside the loop and a sense T-switch that carries
+only the load current, so neither switch's resistance enters the gain.
+fw_input_stage is drawn and extracted. The other leaf cells are simulated from
+their schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground, the only substrate net
+   * - IN
+     - input
+     - sensor current, the inverting input of the amplifier
+   * - VCM
+     - input
+     - 0.5 V input common mode from outside
+   * - RANGE
+     - input
+     - static CMOS level, high for 4 Mohm (0 to 20 kV/m), low for 400 kohm
+       (to 200 kV/m)
+   * - OUT
+     - output
+     - VCM minus the sensor current times the feedback resistance
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply voltage
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - input common mode (VCM)
+     - 0.5 V
+   * - source
+     - 100 pF, sensor and cable
+   * - load
+     - 10 pF in parallel with 1 Mohm
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from `signoff run signoff/foul_weather.toml`, with
+fw_input_stage extracted from its layout (wiring capacitance included) and the
+other leaves from their schematic netlists with estimated wire loads. The last
+row compares the real-number model with the same transistor circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - input noise at 30 Hz (nV/rtHz)
+     - at most 150
+     - 77.7
+     - 79.6
+     - 78.8
+     - extracted core
+   * - stretch: input noise at 30 Hz at tt (nV/rtHz)
+     - at most 80, gates nothing
+     - 77.7
+     -  
+     -  
+     - extracted core
+   * - input current noise, 1 to 100 Hz, high range (pA rms)
+     - at most 1.2
+     - 0.68
+     - 0.59
+     - 0.78
+     - extracted core
+   * - open-loop gain, both ranges (dB)
+     - at least 85
+     - 109.8
+     - 107.6
+     - 94.8
+     - extracted core
+   * - phase margin, low range (deg)
+     - at least 55
+     - 67.8
+     - 68.7
+     - 66.2
+     - extracted core
+   * - phase margin, high range (deg)
+     - at least 55
+     - 78.1
+     - 77.9
+     - 77.5
+     - extracted core
+   * - peak against current times own resistance, high range (%)
+     - within 1
+     - -0.013
+     - -0.076
+     - -0.010
+     - extracted core
+   * - peak against current times own resistance, low range (%)
+     - within 1
+     - 0.053
+     - -0.051
+     - 0.026
+     - extracted core
+   * - peak against 4 Mohm, high range (%)
+     - within 1 at tt
+     - -0.014
+     -  
+     -  
+     - extracted core
+   * - peak against 400 kohm, low range (%)
+     - within 1 at tt
+     - 0.053
+     -  
+     -  
+     - extracted core
+   * - worst of 40 mismatch samples, 20 kV/m (%)
+     - within 1 at ss_cold
+     -  
+     - -0.078
+     -  
+     - extracted core, mismatch on every device
+   * - supply current (uA)
+     - at most 60 at tt
+     - 42.0
+     -  
+     -  
+     - extracted core
+   * - output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV)
+     - within 20
+     - -0.037
+     - -0.045
+     - 0.037
+     - extracted core
+   * - model peak against the transistors at 10 kV/m (%)
+     - within 2
+     - -0.0001
+     - 0.0013
+     - -0.0003
+     - model and extracted core
+
+The run ends SIGNOFF PASS. The supply current is rated at tt only. The same
+startup testbench prints 28.4 uA at ss_cold and 57.6 uA at ff_hot. The crossings of the specification's ranges, the noise
+ranking by device and the 10 kV/m leakage run at ff_hot are in Records.
+
+Typical curves
+--------------
+
+The curves are drawn by `make plots` from the sign-off testbenches, run by
+`signoff sim` with plot data on, with fw_input_stage extracted.
+
+.. image:: square_wave.png
+   :alt: output square wave at full scale in both ranges, tt
+
+Output at full scale in both ranges at tt (20 and 200 kV/m), from the
+field-mill testbench.
+
+.. image:: noise_density.png
+   :alt: input noise density from 1 Hz to 100 kHz at tt, ss_cold and ff_hot
+
+Input noise density from 1 Hz to 100 kHz at the three corners, from the noise
+testbench (.noise with the amplifier as a follower). Transistors are silent in
+a transient run, so every noise figure is a .noise figure.
+
+.. image:: loop_response.png
+   :alt: loop gain and phase in both ranges, tt
+
+Loop gain and phase in both ranges at tt, with the 100 pF source and the rated
+load, from the loop testbench (Tian's two-injection probe).
+
+Characterisation
+----------------
+
+These records are make targets outside CI (scripts/records.tcl), run at tt by
+`signoff sim` with fw_input_stage extracted, unless a corner is named.
+
+Linearity
+~~~~~~~~~
+
+`make linearity` runs the field-mill testbench at six fields a range and the
+model at fifteen fields between them, with the model's parameters taken from
+the model testbench's block runs at tt. The error is the distance from the
+least-squares line through zero of the transistor points, in per cent of that
+line at full scale.
+
+.. image:: linearity.png
+   :alt: linearity error against field, transistor points and the model
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Slope (mV per kV/m)
+     - Worst peak against current times own resistance (%)
+     - Worst error from the line (% of full scale)
+   * - high, 0.5 to 20 kV/m
+     - 15.258
+     - -0.013
+     - 0.000
+   * - low, 5 to 200 kV/m
+     - 1.5267
+     - 0.053
+     - 0.009
+
+In the high range the model lies on the transistors' line. In the low range
+the transistors' peak sits 0.03 to 0.05% above the current times the
+resistor's own resistance, and the model's slope is 0.06% below the
+transistors' line, so the model points fall to -0.054% of full scale at
+190 kV/m. The cause of that difference was not traced. It lies far inside the
+2% of the model agreement row, which is judged in the high range.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+`make overload` drives two periods of a square wave at 2 and 20 times full
+scale in the high range, then full scale. The recovery time runs from the
+switching edge until the output stays within 1% of the full-scale peak of a
+reference run. The testbench clamps IN with two transistors (10/0.5 um, one
+gate-grounded nfet_01v8 and one pfet_01v8 with its gate at VDD), as a pad
+would, because at 20 times full scale IN would otherwise be driven to about
+6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overload
+     - Output during overload (mV)
+     - Recovery (ms)
+   * - 2 times full scale (40 kV/m)
+     - 0.04 to 1110
+     - 0.15
+   * - 20 times full scale (400 kV/m)
+     - -1.5 to 1798
+     - 0.38
+
+Range change under signal
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make range-change` switches RANGE through 1 kohm with a 10 ns edge and a
+1 pF pad, 4.2 ms into a plateau of a 20 kV/m square wave. The settling time
+runs until the output stays within 1% of the new range's peak, taken from a
+reference run held in that range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Direction
+     - Largest deviation (mV)
+     - Settling time (us)
+   * - high to low range
+     - 34.2
+     - 27.3
+   * - low to high range
+     - 286.5
+     - 80.9
+
+RANGE pin
+~~~~~~~~~
+
+RANGE has a weak pull-down (two nfet_01v8 of 0.42/15 um in series, gates at
+VDD), and its input inverter switches at 0.57, 0.67 and 0.76 of VDD at
+ss_cold, tt and ff_hot, so a floating pin or a pin at mid-supply selects the
+low range. The low range never clips at high fields, which matters for a
+lightning warning. `make range-pin` holds the pin through 1 kohm, at
+mid-supply through 10 kohm, or floating behind 1 Gohm of pad leakage toward
+VSS, mid-supply or VDD, and reads the range selected and the supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RANGE
+     - Range selected
+     - Supply current, tt / ss_cold / ff_hot (uA)
+     - Current into RANGE, tt / ss_cold / ff_hot (uA)
+   * - driven low
+     - low
+     - 41.98 / 28.36 / 57.64
+     - 0 / 0 / 0
+   * - driven high
+     - high
+     - 41.98 / 28.36 / 57.57
+     - 1.91 / 1.58 / 2.28
+   * - at mid-supply through 10 kohm
+     - low
+     - 42.32 / 28.49 / 58.26
+     - 1.82 / 1.55 / 2.10
+   * - floating, any leakage direction
+     - low
+     - 41.98 / 28.36 / 57.64
+     - under 0.002
+
+The pull-down draws about 2 uA from whatever holds RANGE high. Before the
+pull-down and the long input inverter were added, a pin at mid-supply left
+the range undefined and drew up to 136 uA more at ff_hot.
+
+Crossings, noise ranking and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the specification also holds at the four crossings of its ranges
+(`make crossings`). The folding sinks give 47 to 52% of the 30 Hz noise power,
+the pair 34 to 35% and the mirror 10 to 17% (`make noise-ranking`, on the
+schematic). At 10 kV/m at ff_hot the peak is within 0.01% of the current times
+the selected resistor's own resistance (`make leakage`). The figures are in
+Records.
+
+Model
+-----
+
+model/fw_tia.sv is a real-number SystemVerilog model of the closed loop, read
+by Icarus 13 (`iverilog -g2012`). It holds each range's RF and CF, the input
+capacitance C_in, the amplifier's A0, GBW and second pole, the input offset,
+a slew limit and output clamps, and RANGE selects the range. At each corner
+the model testbench (benches/model/ and scripts/model_bench.tcl) takes every
+parameter from block runs at that corner, then runs the model and fw_tia on
+the same 10 kV/m square wave in the high range.
+
+Parameters and result of `signoff sim signoff/foul_weather.toml model` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rf_hi (Mohm)
+     - 4.000
+     - 4.279
+     - 3.646
+   * - rf_lo (kohm)
+     - 399.95
+     - 427.87
+     - 364.62
+   * - cf_hi, cf_lo (pF)
+     - 5.00, 15.00
+     - 5.60, 16.76
+     - 4.43, 13.32
+   * - C_in (pF)
+     - 103.7
+     - 103.6
+     - 103.9
+   * - A0 (dB)
+     - 109.2
+     - 106.9
+     - 94.1
+   * - GBW (MHz)
+     - 1.23
+     - 0.83
+     - 1.71
+   * - second pole (MHz)
+     - 0.77
+     - 0.67
+     - 0.85
+   * - offset (uV)
+     - 9.5
+     - 9.6
+     - 60.7
+   * - slew (V/us)
+     - 0.56
+     - 0.37
+     - 0.79
+   * - model peak at 10 kV/m (V)
+     - 0.15258
+     - 0.16322
+     - 0.13910
+   * - transistor peak at 10 kV/m (V)
+     - 0.15258
+     - 0.16322
+     - 0.13910
+
+At 10 kV/m the transistor output has no overshoot, so its peak equals the
+settled plateau, the current times rf_hi, and the agreement mainly checks RF
+and the wiring of fw_tia. The dynamic parameters matter for the overload and
+range-change records.
+
+The model leaves out the switches' resistance against voltage, the output
+stage's gain near the swing limits, noise, mismatch, the supply's effect
+beyond the corner, and start-up. Its swing limits are the overdriven
+amplifier's output into the 1 Mohm load, close to the rails. Because the
+model takes RF from the block runs, a slip in a feedback resistor moves the
+model and the transistors alike and is caught by the transimpedance rows,
+while a wiring slip at the fw_tia level moves only the transistors and fails
+model_agreement.
+
+Layout
+------
+
+.. image:: fw_input_stage_layout.png
+   :alt: fw_input_stage layout
+
+fw_input_stage measures 45,047 um2 (249.9 by 180.3 um) and passes DRC in the
+kit's KLayout deck and in Magic's full rules, and LVS, in
+`signoff run signoff/core.toml`. The input pair is a common-centroid array of
+eight units, the folding sinks four point-symmetric rows, and the mirror an
+interdigitated array, each with dummies and guard rings.
+
+Notes
+-----
+
+No resistor carries DC in the signal path. The feedback resistors carry only
+the signal current, and the kit's res_high_po model has no 1/f noise, so
+their excess noise under signal is not simulated. The bias resistor of
+fw_bias sets the reference current outside the signal path.
+
+The absolute transimpedance follows the corner's own res_high_po (4.28 Mohm at
+ss_cold and 3.65 Mohm at ff_hot in the high range). The specification holds it
+only at tt, and at every corner holds the peak against the current times that
+corner's own resistance.

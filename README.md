@@ -38,45 +38,54 @@ enters the gain, and the idle range floats at the potential of IN.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | sensor current (inverting input) |
 | VCM | input | 0.5 V input common mode from outside |
-| RANGE | input | static CMOS level, high for 4 Mohm, low for 400 kohm |
+| RANGE | input | static CMOS level, high for 4 Mohm, low for 400 kohm; a floating or mid-supply pin selects 400 kohm, and a pin held high sources about 2 uA into the pull-down |
 | OUT | output | VCM minus the sensor current times the feedback resistance |
 
 ## Results
 
-The figures below come from `signoff run signoff/foul_weather.toml`, in which
-every testbench simulates fw_input_stage as extracted from its layout (wiring
+Every figure below comes from `signoff run signoff/foul_weather.toml`. Its
+testbenches simulate fw_input_stage as extracted from its layout (wiring
 capacitance included) and fw_bias, fw_output_stage and fw_feedback from their
-schematic netlists. signoff labels such rows "on the schematic" because three
-of the four leaves are not drawn. The real-number model is not built yet.
+schematic netlists with estimated wire loads, which the Source column calls
+"extracted core". signoff prints such rows as "met on the schematic" because
+three of the four leaves are not drawn.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| input noise at 30 Hz (nV/rtHz) | at most 150 (80 stretch at tt) | 77.7 | 79.6 | 78.8 |
-| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 |
-| open-loop gain, both ranges (dB) | at least 85 | 109.8 | 107.6 | 94.8 |
-| phase margin, high range (deg) | at least 55 | 78.1 | 77.9 | 77.5 |
-| phase margin, low range (deg) | at least 55 | 67.8 | 68.7 | 66.2 |
-| peak against current times own resistance, high range (%) | ±1 | -0.013 | -0.076 | -0.010 |
-| peak against current times own resistance, low range (%) | ±1 | 0.053 | -0.051 | 0.026 |
-| peak against 4 Mohm and 400 kohm (%) | ±1 at tt | -0.014, 0.053 | | |
-| worst of 40 mismatch samples, high range (%) | ±1 at ss_cold | | -0.078 | |
-| supply current (uA) | at most 60 at tt | 42.0 | | |
-| output error 2 ms after a 1 us or 10 ms supply ramp (mV) | ±20 | -0.04 | -0.04 | 0.04 |
-| real-number model against the transistors at 10 kV/m (%) | ±2 | | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| input noise at 30 Hz (nV/rtHz) | at most 150 | 77.7 | 79.6 | 78.8 | extracted core |
+| stretch: input noise at 30 Hz (nV/rtHz) | at most 80 at tt, gates nothing | 77.7 | | | extracted core |
+| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 | extracted core |
+| open-loop gain, both ranges (dB) | at least 85 | 109.8 | 107.6 | 94.8 | extracted core |
+| phase margin, low range (deg) | at least 55 | 67.8 | 68.7 | 66.2 | extracted core |
+| phase margin, high range (deg) | at least 55 | 78.1 | 77.9 | 77.5 | extracted core |
+| peak against current times own resistance, high range (%) | within 1 | -0.013 | -0.076 | -0.010 | extracted core |
+| peak against current times own resistance, low range (%) | within 1 | 0.053 | -0.051 | 0.026 | extracted core |
+| peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.014, 0.053 | | | extracted core |
+| worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.078 | | extracted core |
+| supply current (uA) | at most 60 at tt | 42.0 | | | extracted core |
+| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.045 | 0.037 | extracted core |
+| model peak against the transistors at 10 kV/m (%) | within 2 | -0.0001 | 0.0013 | -0.0003 | model and extracted core |
 
 The specification holds the absolute transimpedance only at tt, because
-res_high_po moves with the corner. The model is not built, so model agreement
-has no figure. The last line of this run is SIGNOFF OPEN, with only the model's
-row open.
+res_high_po moves with the corner. The last line of the run is
+`SIGNOFF PASS foul_weather`.
 
-signoff/core.toml judges the drawn core alone and ends SIGNOFF PASS: no DRC
-error in the kit's KLayout deck or in Magic's full rules, a unique LVS match,
-45,047 um2 of core area, 3.5 pF of extracted wiring, and 79.6 nV/rtHz of input
-noise at 30 Hz at ss_cold, the worst corner. Its planted fault, one pair unit
-drawn on the wrong side, fails LVS. The layout is described in doc/layout.rst.
+signoff/core.toml judges the drawn core alone, and its last line is
+`SIGNOFF PASS core`: no DRC error in the kit's KLayout deck or in Magic's full
+rules, a unique LVS match, 45,047 um2 of core area, 3.5 pF of extracted
+wiring, and 79.6 nV/rtHz of input noise at 30 Hz at ss_cold, the worst corner.
+Its planted fault, one pair unit drawn as the other device, fails LVS. The
+planted circuit faults of signoff/foul_weather.toml are a start-up pull-down
+left off its net, which fails the start-up row, and RANGE tied low inside
+fw_tia, which fails the model agreement row.
 
-The crossings of the specification's ranges, the noise ranking by device and
-the 10 kV/m leakage run at ff_hot are recorded in doc/records.rst.
+doc/datasheet.rst is the datasheet: pins, conditions, every row at each
+corner, the curves, the characterisation records (linearity, overload, range
+change, the RANGE pin) and what the model leaves out. model/fw_tia.sv is the
+real-number model (Icarus 13), with its parameters taken from block runs at
+each corner. doc/layout.rst describes the core's layout, doc/records.rst the
+crossings, noise ranking and leakage run, and doc/design_review.rst and
+doc/design_notes.rst the review cases and every failure met.
 
 ## Building and checking
 
@@ -87,24 +96,26 @@ transient at tt, which prints the output peak (peak_mv) in both ranges.
 and then both sign-off configurations. CI runs `.ci/run`, which installs what
 is missing and calls `make check`, and prints signoff/pending. A whole CI run
 took 78 s on this machine (8 cores), from a clean clone with an empty HOME. `make crossings`,
-`make noise-ranking` and `make leakage` write the records, and
-`make layout-png` renders the layout picture.
+`make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
+`make range-change` and `make range-pin` write the records, and `make plots`
+draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
+the layout picture.
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl with tcllib,
-the sky130A kit under $PDK_ROOT, Python with the klayout module for the
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
+Tcl with tcllib, the sky130A kit under $PDK_ROOT, Python with the klayout module for the
 layout picture, and signoff, the sign-off command that judges every row of the
 specification over corners and mismatch. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending with its reason. Until the model is built, the run of
-signoff/foul_weather.toml ends OPEN.
+SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that every failure stands
+in signoff/pending with its reason, and that list is empty.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols, the source of the leaf netlists |
 | layout/ | fw_input_stage.tcl, the Magic script that draws the core |
+| model/ | fw_tia.sv, the real-number model, and its testbench |
 | spice/ | fw_amplifier and fw_tia, hand-written |
-| benches/ | ngspice testbenches, one a row of the specification |
+| benches/ | ngspice testbenches of the rows, the model testbench's decks (model/) and the characterisation records (characterisation/) |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
-| scripts/ | netlisting, records and the layout picture |
+| scripts/ | netlisting, the model testbench, records, plots and the layout picture |
 | tests/ | the project's own tests and the planted faults |
-| doc/ | the layout, records, design review and design notes |
+| doc/ | the datasheet and its plots, the layout, records, design review and design notes |
