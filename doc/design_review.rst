@@ -104,8 +104,7 @@ Second round
 A second reviewer read the specification, the plan's sections on layout, the
 model, the datasheet and verification outside CI, and the netlists of the
 first cut, and worked cases by hand without simulating. The numbers below are
-that reviewer's. Its case 8, the model-moving fault, is covered with the model.
-Case 12 was found when the first-cut leaf schematics were opened in xschem.
+that reviewer's. Case 12 was found when the first-cut leaf schematics were opened in xschem.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +115,16 @@ Case 12 was found when the first-cut leaf schematics were opened in xschem.
      - Severity
      - Fix
      - Covered by
+   * - 8
+     - A model-moving fault that acts through the parameters the model takes
+       from block runs (an RF drawn 10% short) moves the model and the
+       transistors alike, so model_agreement never fails.
+     - serious
+     - The model fault is a wiring slip seen only by the closed loop: RANGE
+       tied to VSS inside fw_tia. A slip in RF is left to the
+       transimpedance rows, and the linearity record uses transistor points.
+     - The [[fault]] tests/faults/range_tied_low.patch in
+       signoff/foul_weather.toml, which fails model_agreement.
    * - 9
      - The input pair's 50 um fingers with n-taps only at the array's ends put
        the middle of each finger 25 um or more from a tap, which Magic's
