@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 namespace eval thermal_noise {
     variable boltzmann 1.380649e-23
     variable tolerance 0.05
@@ -97,38 +99,9 @@ proc thermal_noise::simulate {deck folder {edit {}}} {
     return $output
 }
 
-# Picks the printed figures out of ngspice's output. Any error line, a
-# figure printed twice, a value that is not a finite number or a figure
-# that is missing fails the run.
 proc thermal_noise::figures {log} {
     variable names
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {\m(error|fatal)\M} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $figures $name]} {
-            error "$name printed twice"
-        }
-        if {![string is double -strict $value]
-                || [catch {expr {abs($value)}} magnitude] || $magnitude > 1e300} {
-            error "$name is not a number: '$value'"
-        }
-        dict set figures $name $value
-    }
-
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$name missing from ngspice output"
-        }
-    }
-    return $figures
+    printed::figures $log $names
 }
 
 # Holds the output noise density to 4kTR, with R taken from the resistor's

@@ -91,11 +91,11 @@ test resistance_from_current {R comes from the printed current} -body {
 
 test empty_output_fails {no output is an error} -body {
     thermal_noise::figures ""
-} -returnCodes error -match glob -result {*missing from ngspice output}
+} -returnCodes error -match glob -result {*missing from the output}
 
 test truncated_output_fails {a run that stops before .noise is an error} -body {
     thermal_noise::figures [join [lrange [split $exact \n] 0 2] \n]
-} -returnCodes error -result {output_noise missing from ngspice output}
+} -returnCodes error -result {output_noise missing from the output}
 
 test empty_value_fails {an empty value is an error} -body {
     thermal_noise::figures [printed 0.1 1e-06 27 ""]
@@ -119,7 +119,7 @@ test repeated_figure_fails {a figure printed twice is an error} -body {
 
 test error_line_fails {an ngspice error line is an error} -body {
     thermal_noise::figures "Error: no such vector onoise_spectrum\n$exact"
-} -returnCodes error -match glob -result {ngspice reported: Error*}
+} -returnCodes error -match glob -result {reported: Error*}
 
 test reversed_current_fails {a negative resistance is an error} -body {
     thermal_noise::judge [thermal_noise::figures [printed 0.1 -1e-06 27 4.07137e-08]]
