@@ -161,12 +161,12 @@ row compares the real-number model with the same transistor circuit.
    * - output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV)
      - within 20
      - -0.037
-     - -0.045
-     - 0.037
+     - -0.064
+     - -0.070
      - extracted core
    * - model peak against the transistors at 10 kV/m (%)
      - within 2
-     - -0.0001
+     - -0.00003
      - 0.0013
      - -0.0003
      - model and extracted core

@@ -63,8 +63,8 @@ three of the four leaves are not drawn.
 | peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.014, 0.053 | | | extracted core |
 | worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.078 | | extracted core |
 | supply current (uA) | at most 60 at tt | 42.0 | | | extracted core |
-| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.045 | 0.037 | extracted core |
-| model peak against the transistors at 10 kV/m (%) | within 2 | -0.0001 | 0.0013 | -0.0003 | model and extracted core |
+| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.064 | -0.070 | extracted core |
+| model peak against the transistors at 10 kV/m (%) | within 2 | -0.00003 | 0.0013 | -0.0003 | model and extracted core |
 
 The specification holds the absolute transimpedance only at tt, because
 res_high_po moves with the corner. The last line of the run is
@@ -95,7 +95,7 @@ transient at tt, which prints the output peak (peak_mv) in both ranges.
 `make check` writes the netlists, draws the core, runs the project's own tests
 and then both sign-off configurations. CI runs `.ci/run`, which installs what
 is missing and calls `make check`, and prints signoff/pending. A whole CI run
-took 78 s on this machine (8 cores), from a clean clone with an empty HOME. `make crossings`,
+took 90 s on this machine (8 cores), from a clean clone with an empty HOME. `make crossings`,
 `make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
 `make range-change` and `make range-pin` write the records, and `make plots`
 draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
