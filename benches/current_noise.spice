@@ -19,13 +19,13 @@ rload out 0 1meg
 .control
 * A false operating point leaves the bias core off and the noise figure
 * meaningless, so the run stops with an error then.
-save v(out) @m.xtia.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(out) i(vdd)
 op
-let bias_ua = @m.xtia.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let supply_ua = -i(vdd)*1e6
 let output_error_mv = (v(out) - 0.5)*1e3
-echo "bias_ua = $&bias_ua"
+echo "supply_ua = $&supply_ua"
 echo "output_error_mv = $&output_error_mv"
-if bias_ua < 0.5 or abs(output_error_mv) > 5
+if supply_ua < 10 or abs(output_error_mv) > 5
   echo "operating point rejected"
   quit 1
 end

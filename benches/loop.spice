@@ -25,11 +25,11 @@ cload out 0 10p
 rload out 0 1meg
 
 .control
-* output stage idle current
-save @m.xamp.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
+* amplifier idle current, once the ramp has settled
+save i(vdd)
 tran 1u 1m 0 2u uic
-let output_nmos_ua = @m.xamp.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-meas tran output_quiescent_ua avg output_nmos_ua from=0.9m to=1m
+let supply = -i(vdd)*1e6
+meas tran supply_ua avg supply from=0.9m to=1m
 
 * voltage injection, then current injection
 save v(amp_out) v(feedback_in) i(vprobe)

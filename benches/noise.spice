@@ -15,18 +15,18 @@ cload amp_out 0 10p
 rload amp_out 0 1meg
 
 .control
-save v(vdd) v(xamp.xin.tail) v(amp_out) @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xamp.xin.tail) v(amp_out) i(vdd)
 op
 let tail_vsd_mv = (v(vdd) - v(xamp.xin.tail))*1e3
 echo "tail_vsd_mv = $&tail_vsd_mv"
 
 * A false operating point leaves the bias core off and the noise figures
 * meaningless, so the run stops with an error then.
-let bias_ua = @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let supply_ua = -i(vdd)*1e6
 let follower_error_mv = (v(amp_out) - 0.5)*1e3
-echo "bias_ua = $&bias_ua"
+echo "supply_ua = $&supply_ua"
 echo "follower_error_mv = $&follower_error_mv"
-if bias_ua < 0.5 or abs(follower_error_mv) > 5
+if supply_ua < 10 or abs(follower_error_mv) > 5
   echo "operating point rejected"
   quit 1
 end

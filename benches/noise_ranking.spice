@@ -14,11 +14,11 @@ rload amp_out 0 1meg
 .control
 * A false operating point leaves the bias core off and the ranking
 * meaningless, so the run stops with an error then.
-save v(amp_out) @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(amp_out) i(vdd)
 op
-let bias_ua = @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let supply_ua = -i(vdd)*1e6
 let follower_error_mv = (v(amp_out) - 0.5)*1e3
-if bias_ua < 0.5 or abs(follower_error_mv) > 5
+if supply_ua < 10 or abs(follower_error_mv) > 5
   echo "operating point rejected"
   quit 1
 end

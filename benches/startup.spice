@@ -27,18 +27,12 @@ if ramp < 100u
   let print_step = ramp/10
 end
 
-save v(out) v(vcm) i(vdd) @m.xtia.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xtia.xamp.xbias.xms3.msky130_fd_pr__pfet_01v8[id]
+save v(out) v(vcm) i(vdd)
 tran $&print_step $&settle_end 0 5u uic
 
 let output_error = (v(out) - v(vcm))*1e3
 let supply = -i(vdd)*1e6
-let bias = @m.xtia.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
 meas tran output_error_mv find output_error at=$&settle_end
 meas tran supply_ua avg supply from=$&average_start to=$&settle_end
-meas tran bias_ua find bias at=$&settle_end
-
-* the start-up pull-up keeps drawing once the core runs
-let pull_up = abs(@m.xtia.xamp.xbias.xms3.msky130_fd_pr__pfet_01v8[id])*1e6
-meas tran startup_ua find pull_up at=$&settle_end
 .endc
 .end

@@ -56,12 +56,6 @@ T {replica of the floating
 PMOS, well on its source} 1492 186 0 0 0.16 0.16 {layer=13}
 T {2 uA sink, a sink replica} 1492 386 0 0 0.16 0.16 {layer=13}
 T {lower half of MA3} 1492 506 0 0 0.16 0.16 {layer=13}
-T {wire estimate} 650 220 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 850 220 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 1030 220 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 1210 220 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 1390 220 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 1570 260 0 0 0.16 0.16 {layer=4}
 N -140 0 20 0 {lab=VDD}
 N 20 0 420 0 {lab=VDD}
 N 420 0 560 0 {lab=VDD}
@@ -247,38 +241,28 @@ C {lab_pin.sym} 360 60 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 360 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 360 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 230 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 600 260 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 60 0 0 {name=MP4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 480 0 0 {name=MN4 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 60 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 480 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 230 0 0 {name=CW4 value=20f}
-C {lab_pin.sym} 800 260 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 60 0 0 {name=MA6 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 360 0 0 {name=MA5 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 480 0 0 {name=MA4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 60 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1000 360 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 480 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {capa.sym} 980 230 0 0 {name=CW6 value=20f}
-C {lab_pin.sym} 980 260 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 60 0 0 {name=MP3 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 360 0 0 {name=MN3 L=20 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 480 0 0 {name=MN6 L=20 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 60 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 360 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 480 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {capa.sym} 1160 230 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 1160 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 60 0 0 {name=MP5 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 360 0 0 {name=MN5 L=20 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 480 0 0 {name=MN7 L=20 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 60 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 360 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 480 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {capa.sym} 1340 230 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 1340 260 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 60 0 0 {name=MA1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 160 0 0 {name=MA2 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 360 0 0 {name=MA3 L=20 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -286,5 +270,3 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=MA7 L=20 W=48 nf=4 mult=1 
 C {lab_pin.sym} 1540 60 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 480 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {capa.sym} 1520 270 0 0 {name=CW5 value=20f}
-C {lab_pin.sym} 1520 300 0 1 {name=l38 sig_type=std_logic lab=VSS}

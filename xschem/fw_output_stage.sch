@@ -9,16 +9,14 @@ T {wide floating PMOS, low Vsg so VABP
 fits at ss_cold, well on GP} 260 -150 0 0 0.16 0.16 {layer=13}
 T {floating NMOS, 2 uA} 580 -150 0 0 0.16 0.16 {layer=13}
 T {miller capacitors} 760 -180 0 0 0.3 0.3 {}
-T {7.5 pF sets GBW
-near 1 MHz} 760 -150 0 0 0.16 0.16 {layer=13}
+T {7.2 pF sets GBW near 1 MHz,
+2 x 2 units under the 30 um
+limit of the kit's generator} 760 -150 0 0 0.16 0.16 {layer=13}
 T {matches CC1} 760 75 0 0 0.16 0.16 {layer=13}
 T {output devices} 1130 -180 0 0 0.3 0.3 {}
 T {10 uA in moderate inversion,
 Vsg above 0.4 V at ff_hot} 1130 -140 0 0 0.16 0.16 {layer=13}
 T {10 uA in moderate inversion} 1130 80 0 0 0.16 0.16 {layer=13}
-T {wire estimate} 1210 30 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 170 -80 0 0 0.16 0.16 {layer=4}
-T {wire estimate} 170 80 0 0 0.16 0.16 {layer=4}
 N 0 -200 1000 -200 {lab=VDD}
 N 1000 -200 1110 -200 {lab=VDD}
 N 1000 -150 1000 -200 {lab=VDD}
@@ -27,7 +25,6 @@ N 1110 -120 1110 -200 {lab=VDD}
 N 0 200 120 200 {lab=VSS}
 N 120 200 1000 200 {lab=VSS}
 N 1000 200 1110 200 {lab=VSS}
-N 1110 200 1160 200 {lab=VSS}
 N 1000 130 1000 200 {lab=VSS}
 N 1000 100 1110 100 {lab=VSS}
 N 1110 100 1110 200 {lab=VSS}
@@ -62,10 +59,6 @@ N 1000 -90 1000 -20 {lab=AMP_OUT}
 N 1000 -20 1000 70 {lab=AMP_OUT}
 N 1000 -20 1160 -20 {lab=AMP_OUT}
 N 1160 -20 1240 -20 {lab=AMP_OUT}
-N 1160 -20 1160 0 {lab=AMP_OUT}
-N 1160 60 1160 200 {lab=VSS}
-N 120 -40 120 -20 {lab=VSS}
-N 120 120 120 200 {lab=VSS}
 C {iopin.sym} 0 -200 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} 0 200 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {ipin.sym} 240 -20 0 0 {name=p3 lab=VABP sim_pinnumber=3}
@@ -78,9 +71,5 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -20 0 0 {name=MFN L=1 W=10 nf=1 mult=1 ad
 C {lab_pin.sym} 710 -20 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -120 0 0 {name=MOP L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 100 0 0 {name=MON L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -70 0 0 {name=CC1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 30 2 1 {name=CC2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {capa.sym} 1160 30 0 0 {name=CW1 value=50f}
-C {capa.sym} 120 -70 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 120 -20 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 90 0 0 {name=CW3 value=20f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -70 0 0 {name=CC1 model=cap_mim_m3_1 W=29.9 L=29.9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 30 2 1 {name=CC2 model=cap_mim_m3_1 W=29.9 L=29.9 MF=4 spiceprefix=X}

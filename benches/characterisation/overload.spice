@@ -49,7 +49,7 @@ let last_start = run_end - period
 save v(out)
 alterparam reference=1
 reset
-tran 10u $&run_end 0 10u
+tran 10u $&run_end 0 2u
 linearize v(out)
 set reference_plot = $curplot
 let out_mv = v(out)*1e3
@@ -59,7 +59,7 @@ let reference_peak_mv = (reference_max_mv - reference_min_mv)/2
 
 alterparam reference=0
 reset
-tran 10u $&run_end 0 10u
+tran 10u $&run_end 0 2u
 linearize v(out)
 let out_mv = v(out)*1e3
 meas tran overload_max_mv max out_mv from=$&delay to=$&switch_time
