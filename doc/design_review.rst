@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and from the
 kit's model cards, and simulated nothing. Each fault they could show is listed
 below with the fix that went into the plan and the run or test in this project
-that now covers it. A second reading of the plan and the specification added
-case 8. No limit of the specification was eased for any of them.
+that now covers it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +46,7 @@ case 8. No limit of the specification was eased for any of them.
      - Low-Vt output devices in moderate inversion at about 10 uA, with the
        output PMOS at a Vsg above 0.4 V at ff_hot.
      - open_loop_gain at every corner. The loop testbench prints
-       output_quiescent_ua and crossover_khz.
+       crossover_khz and supply_ua, the amplifier's idle current.
    * - 4
      - The class-AB bias as two stacked diodes does not fit 1.62 V at -40 C,
        so the translinear loop copies a starved current to the output stage and
@@ -57,7 +56,7 @@ case 8. No limit of the specification was eased for any of them.
        and its replica in wells tied to their sources, and a stacked long-L
        sink under each bias stack.
      - phase_margin at every corner, in both ranges. The loop testbench prints
-       output_quiescent_ua.
+       supply_ua, the amplifier's idle current.
    * - 5
      - A model at a nominal 4 Mohm is 8 to 11% off the transistors at ss_cold
        and ff_hot, because res_high_po moves with the corner and temperature.
@@ -84,19 +83,6 @@ case 8. No limit of the specification was eased for any of them.
      - Low-Vt switches sized over 0.12 to 0.88 V at ss_cold with mismatch.
      - The transimpedance rows at ss_cold (res high) in both ranges. The
        field-mill testbench prints sense_drop_mv at the top plateau.
-   * - 8
-     - Open-loop gain and phase margin are required on the extracted core, but
-       their rows name no cell and the configuration is of kind models. If the
-       loop testbench kept the schematic core, layout capacitance at the folding
-       nodes, GP and GN could take a few degrees off a marginal phase margin
-       that still printed as met.
-     - serious
-     - Once fw_input_stage is drawn, the loop testbench simulates the
-       fw_input_stage netlist extracted in the same CI run, fails when that
-       netlist is missing, and labels both figures as extracted.
-     - open_loop_gain and phase_margin, which name fw_input_stage, so
-       signoff simulates the core extracted from build/layout in the same run
-       and fails when the layout is missing.
 
 Second round
 ------------
@@ -104,7 +90,7 @@ Second round
 A second reviewer read the specification, the plan's sections on layout, the
 model, the datasheet and verification outside CI, and the netlists of the
 first cut, and worked cases by hand without simulating. The numbers below are
-that reviewer's. Case 12 was found when the first-cut leaf schematics were opened in xschem.
+that reviewer's.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +138,36 @@ that reviewer's. Case 12 was found when the first-cut leaf schematics were opene
        the reference current outside the signal path.
      - input_noise_30hz_stretch at tt, and `make noise-ranking` at the three
        corners.
-   * - 12
+
+Found during design
+-------------------
+
+Case A came from a second reading of the plan and the specification, and case
+B from opening the first-cut leaf schematics in xschem.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - Open-loop gain and phase margin are required on the extracted core, but
+       their rows name no cell and the configuration is of kind models. If the
+       loop testbench kept the schematic core, layout capacitance at the folding
+       nodes, GP and GN could take a few degrees off a marginal phase margin
+       that still printed as met.
+     - serious
+     - Once fw_input_stage is drawn, the loop testbench simulates the
+       fw_input_stage netlist extracted in the same CI run, fails when that
+       netlist is missing, and labels both figures as extracted.
+     - open_loop_gain and phase_margin, which name fw_input_stage, so
+       signoff simulates the core extracted from build/layout in the same run
+       and fails when the layout is missing.
+   * - B
      - The leaf schematics were grids of unwired symbols joined by net labels,
        typed out by a script, so no topology could be read in xschem.
      - serious
