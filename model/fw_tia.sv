@@ -27,6 +27,10 @@ module fw_tia (
     real v, a1, a2, i_last;
     bit ready = 0;
 
+    // An unknown or floating RANGE selects the low range, as the pin's
+    // pull-down does in the circuit, so only a solid 1 gives the high range.
+    wire high_range = range === 1'b1;
+
     // propagators, index range * 2 + slewing
     real propagator [0:3][0:SIZE*SIZE-1];
     real generator [0:SIZE*SIZE-1];
@@ -192,7 +196,7 @@ module fw_tia (
     // dc start: a2 = a0/(1 + a0) (offset - i rf), v = a2 + i rf
     task automatic settle();
         real rf;
-        rf = rf_of(range);
+        rf = rf_of(high_range);
         a2 = clip(a0 / (1.0 + a0) * (offset_v - current * rf), out_low_v - vcm_v, out_high_v - vcm_v);
         a1 = a2;
         v = a2 + current * rf;
@@ -208,7 +212,7 @@ module fw_tia (
         real low, high;
         int slot;
         if (!ready) $fatal(1, "fw_tia: clocked before configure and settle");
-        slot = range ? 2 : 0;
+        slot = high_range ? 2 : 0;
         low = out_low_v - vcm_v;
         high = out_high_v - vcm_v;
         slew_step = slew_v_per_s * time_step_s;

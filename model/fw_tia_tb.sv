@@ -6,7 +6,6 @@ module fw_tia_tb;
     localparam real EDGE_S = 100e-6;
     localparam real DELAY_S = 0.5e-3;
     localparam real PA_PER_V_PER_M = 3.815;
-    localparam real WAVE_EVERY_S = 10e-6;
 
     real values [0:COUNT-1];
     bit seen [0:COUNT-1];
@@ -19,11 +18,11 @@ module fw_tia_tb;
     fw_tia tia (.clock(clock), .range(range), .current(current), .in_v(in_v), .out(out));
 
     string params_path, wave_path, range_text;
-    real field_kvm, period_s, step_na, stop_s, time_step_s;
+    real field_kvm, period_s, step_na, stop_s, time_step_s, wave_every_s;
     bit step_mode;
     int wave_file;
 
-    real last_start, last_end, bottom_start, bottom_end, top_start, top_end;
+    real period_start, period_end, bottom_start, bottom_end, top_start, top_end;
     real out_max, out_min, top_sum, bottom_sum;
     int top_count, bottom_count;
     real step_out [];
@@ -170,7 +169,7 @@ module fw_tia_tb;
     task automatic record(input int step, input real time_s);
         if (wave_file != 0 && step % wave_every == 0) $fdisplay(wave_file, "%.9g %.9g", time_s, out);
         if (step_mode) step_out[step] = out;
-        if (!step_mode && in_window(time_s, last_start, last_end)) begin
+        if (!step_mode && in_window(time_s, period_start, period_end)) begin
             if (out > out_max) out_max = out;
             if (out < out_min) out_min = out;
         end
@@ -217,11 +216,14 @@ module fw_tia_tb;
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE is required");
         read_params(params_path);
 
-        // +range=0 or 1, the RANGE pin
+        // +range=0, 1, x or z, the RANGE pin
         range_text = "1";
-        if ($value$plusargs("range=%s", range_text) && range_text != "0" && range_text != "1")
-            $fatal(1, "+range must be 0 or 1, not '%s'", range_text);
-        range = range_text == "1";
+        void'($value$plusargs("range=%s", range_text));
+        if (range_text == "0") range = 1'b0;
+        else if (range_text == "1") range = 1'b1;
+        else if (range_text == "x") range = 1'bx;
+        else if (range_text == "z") range = 1'bz;
+        else $fatal(1, "+range must be 0, 1, x or z, not '%s'", range_text);
 
         // +field_kvm=X square-wave field in kV/m
         number_plusarg("field_kvm", 10.0, field_kvm);
@@ -231,10 +233,11 @@ module fw_tia_tb;
         step_mode = $test$plusargs("step_na=");
         number_plusarg("step_na", 0.0, step_na);
         // +stop_s=X run length
-        number_plusarg("stop_s", DELAY_S + 2.0 * period_s, stop_s);
+        number_plusarg("stop_s", DELAY_S + period_s, stop_s);
         // +time_step_s=X integration step
         number_plusarg("time_step_s", 1e-6, time_step_s);
-        // +wave=FILE writes time_s out_v every 10 us
+        // +wave=FILE writes time_s out_v, every 10 us unless +wave_every_s=X
+        number_plusarg("wave_every_s", 10e-6, wave_every_s);
         wave_file = 0;
         if ($value$plusargs("wave=%s", wave_path)) begin
             wave_file = $fopen(wave_path, "w");
@@ -243,17 +246,19 @@ module fw_tia_tb;
 
         if (!(period_s > 2.0 * EDGE_S)) $fatal(1, "+period_s must exceed the two 100 us edges");
         if (!(time_step_s > 0.0)) $fatal(1, "+time_step_s must be positive");
+        if (!(wave_every_s > 0.0)) $fatal(1, "+wave_every_s must be positive");
         if (!(stop_s > DELAY_S)) $fatal(1, "+stop_s must exceed the 0.5 ms delay");
 
-        // measurement windows, as in the transistor testbench
-        last_start = DELAY_S + period_s;
-        last_end = DELAY_S + 2.0 * period_s;
-        bottom_start = last_start + period_s / 4.0;
-        bottom_end = last_start + period_s / 2.0;
-        top_start = last_start + 3.0 * period_s / 4.0;
-        top_end = last_end;
-        if (!step_mode && stop_s < last_end - 1e-3 * time_step_s)
-            $fatal(1, "+stop_s ends before the second period");
+        // measurement windows, as in the transistor testbench: the first
+        // period, which starts from the dc state
+        period_start = DELAY_S;
+        period_end = DELAY_S + period_s;
+        bottom_start = period_start + period_s / 4.0;
+        bottom_end = period_start + period_s / 2.0;
+        top_start = period_start + 3.0 * period_s / 4.0;
+        top_end = period_end;
+        if (!step_mode && stop_s < period_end - 1e-3 * time_step_s)
+            $fatal(1, "+stop_s ends before the first period does");
         out_max = -1e30;
         out_min = 1e30;
         top_sum = 0.0;
@@ -262,7 +267,7 @@ module fw_tia_tb;
         bottom_count = 0;
 
         steps = $rtoi($ceil(stop_s / time_step_s - 1e-6));
-        wave_every = $rtoi(WAVE_EVERY_S / time_step_s + 0.5);
+        wave_every = $rtoi(wave_every_s / time_step_s + 0.5);
         if (wave_every < 1) wave_every = 1;
         if (step_mode) step_out = new[steps + 1];
         half_ns = time_step_s * 1e9 / 2.0;

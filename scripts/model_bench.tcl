@@ -34,7 +34,19 @@ namespace eval model_bench {
     }
 
     variable model_sources {model/fw_tia.sv model/fw_tia_tb.sv}
-    variable model_arguments {+range=1 +field_kvm=10}
+
+    # one period from the first rising edge, as closed_loop.spice and the
+    # model's testbench both place it
+    variable delay_s 0.5e-3
+    variable period_s [expr {1.0 / 30.0}]
+    variable largest_step_s 2e-6
+    variable model_step {+time_step_s=0.5e-6 +wave_every_s=0.5e-6}
+
+    # range, the model's pin and field, the transistor waveform
+    variable ranges {
+        high {+range=1 +field_kvm=10} closed_loop_high.txt
+        low {+range=0 +field_kvm=100} closed_loop_low.txt
+    }
 }
 
 proc model_bench::is_number {value} {
@@ -129,7 +141,7 @@ proc model_bench::simulate {deck folder} {
     run $folder $name.log [list ngspice -b [file normalize $deck]]
 }
 
-proc model_bench::model_peak {folder params sources arguments} {
+proc model_bench::compile_model {folder sources} {
     variable root
     set paths {}
     foreach source $sources {
@@ -141,8 +153,141 @@ proc model_bench::model_peak {folder params sources arguments} {
     }
     set program [file join $folder fw_tia_tb.vvp]
     run $folder iverilog.log [list iverilog -g2012 -o $program {*}$paths]
-    set output [run $folder vvp.log [list vvp -n $program +params=$params {*}$arguments]]
+    return $program
+}
+
+proc model_bench::run_model {folder program params arguments {log vvp.log}} {
+    set output [run $folder $log [list vvp -n $program +params=$params {*}$arguments]]
     dict get [figures $output model_peak_v] model_peak_v
+}
+
+proc model_bench::model_peak {folder params sources arguments} {
+    run_model $folder [compile_model $folder $sources] $params $arguments
+}
+
+# Reads "time value" lines into a dict of two lists. A missing or empty
+# file, a line that is not two finite numbers or a time that does not rise
+# fails.
+proc model_bench::read_waveform {path} {
+    if {![file isfile $path]} {
+        error "waveform not found: $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set times {}
+    set values {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2
+                || ![is_number [lindex $line 0]] || ![is_number [lindex $line 1]]} {
+            error "$path line $number: expected 'time value', got '[string trim $line]'"
+        }
+        lassign $line time value
+        if {[llength $times] > 0 && $time <= [lindex $times end]} {
+            error "$path line $number: time $time does not rise"
+        }
+        lappend times [expr {double($time)}]
+        lappend values [expr {double($value)}]
+    }
+    if {[llength $times] < 2} {
+        error "$path holds no waveform"
+    }
+    dict create times $times values $values
+}
+
+# Largest difference between the model's output and the transistors' over
+# start to end, as a share of the transistors' peak (half their swing in
+# that window). The model is interpolated linearly onto every transistor
+# time point, and nothing is taken out of either waveform.
+proc model_bench::waveform_error {model transistor start end {largest_step 2e-6}} {
+    if {!($end > $start)} {
+        error "the window ends before it starts ($start to $end s)"
+    }
+    set slack [expr {1e-6 * ($end - $start)}]
+    foreach {name wave} [list model $model transistor $transistor] {
+        set times [dict get $wave times]
+        if {[lindex $times 0] > $start + $slack || [lindex $times end] < $end - $slack} {
+            error "the $name waveform ([lindex $times 0] to [lindex $times end] s)\
+                does not cover $start to $end s"
+        }
+        set previous {}
+        foreach time $times {
+            if {$time >= $start - $slack && $time <= $end + $slack} {
+                if {$previous ne "" && $time - $previous > $largest_step + $slack} {
+                    error [format "the %s waveform steps %.3g s at %.6g s, more than %.3g s" \
+                        $name [expr {$time - $previous}] $time $largest_step]
+                }
+                set previous $time
+            }
+        }
+    }
+
+    set model_times [dict get $model times]
+    set model_values [dict get $model values]
+    set last [expr {[llength $model_times] - 2}]
+    set index 0
+    set largest 0.0
+    set worst_time {}
+    set worst_difference 0.0
+    set low {}
+    set high {}
+    foreach time [dict get $transistor times] value [dict get $transistor values] {
+        if {$time < $start - $slack || $time > $end + $slack} {
+            continue
+        }
+
+        # model segment around the time point
+        while {$index < $last && [lindex $model_times [expr {$index + 1}]] <= $time} {
+            incr index
+        }
+        set t0 [lindex $model_times $index]
+        set t1 [lindex $model_times [expr {$index + 1}]]
+        set v0 [lindex $model_values $index]
+        set v1 [lindex $model_values [expr {$index + 1}]]
+        set model_value [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+
+        set difference [expr {$model_value - $value}]
+        if {$worst_time eq "" || abs($difference) > $largest} {
+            set largest [expr {abs($difference)}]
+            set worst_difference $difference
+            set worst_time $time
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+
+    set peak [expr {($high - $low) / 2.0}]
+    if {!($peak > 0)} {
+        error "the transistor waveform is flat from $start to $end s"
+    }
+    dict create error_pct [expr {100.0 * $largest / $peak}] difference_v $worst_difference \
+        time_s $worst_time peak_v $peak
+}
+
+proc model_bench::worst {args} {
+    if {[llength $args] == 0} {
+        error "no figures to take the worst of"
+    }
+    set result {}
+    foreach value $args {
+        if {![is_number $value] || $value < 0} {
+            error "not a share of the peak: '$value'"
+        }
+        if {$result eq "" || $value > $result} {
+            set result $value
+        }
+    }
+    return $result
 }
 
 proc model_bench::main {} {
@@ -150,7 +295,11 @@ proc model_bench::main {} {
     variable decks
     variable vcm_v
     variable model_sources
-    variable model_arguments
+    variable ranges
+    variable delay_s
+    variable period_s
+    variable largest_step_s
+    variable model_step
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -160,6 +309,11 @@ proc model_bench::main {} {
     set folder $::env(SIGNOFF_DIR)
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
     set ::env(ROOT) $root
+
+    # Waveforms left from an earlier run in the folder must never be compared.
+    foreach {range arguments transistor_wave} $ranges {
+        file delete [file join $folder $transistor_wave] [file join $folder model_$range.txt]
+    }
 
     # block runs
     set measured [dict create]
@@ -175,20 +329,39 @@ proc model_bench::main {} {
     set params [file join $folder params.txt]
     write_parameters $params $parameters $corner
 
-    # model against the transistors
-    set model [model_peak $folder $params $model_sources $model_arguments]
-    set transistor [dict get $measured transistor_peak_v]
-    set figures [list model_peak_v $model transistor_peak_v $transistor \
-        agreement_pct [agreement $model $transistor]]
-    lappend figures {*}[shown_figures $parameters]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
+    # model runs, both ranges
+    set program [compile_model $folder $model_sources]
+    set start $delay_s
+    set end [expr {$delay_s + $period_s}]
+    set errors {}
+    set waveform_figures {}
+    foreach {range arguments transistor_wave} $ranges {
+        set model_wave [file join $folder model_$range.txt]
+        set peak($range) [run_model $folder $program $params \
+            [list {*}$arguments {*}$model_step +wave=$model_wave] vvp_$range.log]
+        set result [waveform_error [read_waveform $model_wave] \
+            [read_waveform [file join $folder $transistor_wave]] $start $end $largest_step_s]
+        lappend errors [dict get $result error_pct]
+        lappend waveform_figures waveform_error_${range}_pct [dict get $result error_pct] \
+            waveform_worst_${range}_mv [expr {1e3 * [dict get $result difference_v]}] \
+            waveform_worst_${range}_ms [expr {1e3 * [dict get $result time_s]}]
     }
+
+    # peak against the transistors at 10 kV/m, high range
+    set transistor [dict get $measured transistor_peak_v]
+    set figures [list model_peak_v $peak(high) transistor_peak_v $transistor \
+        agreement_pct [agreement $peak(high) $transistor]]
+    lappend figures {*}$waveform_figures waveform_error_pct [worst {*}$errors]
+
+    lappend figures {*}[shown_figures $parameters]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch model_bench::main message]} {
-        puts stderr "model bench: $message"
+    if {[catch model_bench::main figures]} {
+        puts stderr "model bench: $figures"
         exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
     }
 }

@@ -129,7 +129,7 @@ test model_high_range_peak {38.15 nA into 4 Mohm gives 0.1526 V peak} -body {
     list [fw_model::near [dict get $figures model_peak_v] 0.1526 0.005] \
         [fw_model::near [dict get $figures model_top_v] [expr {0.5 + 0.1526}] 0.005] \
         [fw_model::near [dict get $figures model_bottom_v] [expr {0.5 - 0.1526}] 0.005] \
-        [expr {[llength $lines] == 6717}] [fw_model::near $last_time 0.0671667 0.001]
+        [expr {[llength $lines] == 3384}] [fw_model::near $last_time 0.03383 1e-6]
 } -result {1 1 1 1 1}
 
 test model_reversed_field {a negative field swaps the plateaus, not the peak} -body {
@@ -162,6 +162,26 @@ test model_low_range_peak {RANGE low uses rf_lo_ohm, a tenth of the peak} -body 
     puts "model, low range: $figures"
     fw_model::near [dict get $figures model_peak_v] 0.01526 0.005
 } -result 1
+
+test model_unknown_range_is_low {an unknown or floating RANGE gives the low range} -body {
+    set verdicts {}
+    foreach level {x z} {
+        set figures [fw_model::figures +params=$fw_model::nominal +range=$level +field_kvm=10]
+        lappend verdicts [fw_model::near [dict get $figures model_peak_v] 0.01526 0.005]
+    }
+    set verdicts
+} -result {1 1}
+
+# waveform file
+
+test model_wave_every_step {+wave_every_s=1e-6 writes every 1 us step of the period} -body {
+    set wave [file join $fw_model::work every_step_wave.txt]
+    fw_model::figures +params=$fw_model::nominal +range=1 +wave=$wave +wave_every_s=1e-6
+    set lines [split [string trim [fw_model::read_text $wave]] \n]
+    lassign [lindex $lines 1] second_time
+    lassign [lindex $lines end] last_time
+    list [llength $lines] [fw_model::near $second_time 1e-6 1e-9] [fw_model::near $last_time 0.033834 1e-9]
+} -result {33835 1 1}
 
 # step time constant
 
@@ -250,6 +270,10 @@ test model_garbled_plusarg_fails {a field that is not a number is an error} -bod
     fw_model::failure +params=$fw_model::nominal +field_kvm=ten
 } -match glob -result {1 {FATAL: *+field_kvm is not a number*}}
 
-test model_garbled_range_fails {a RANGE other than 0 or 1 is an error} -body {
+test model_garbled_range_fails {a RANGE other than 0, 1, x or z is an error} -body {
     fw_model::failure +params=$fw_model::nominal +range=high
-} -match glob -result {1 {FATAL: *+range must be 0 or 1*}}
+} -match glob -result {1 {FATAL: *+range must be 0, 1, x or z*}}
+
+test model_garbled_wave_step_fails {a zero +wave_every_s is an error} -body {
+    fw_model::failure +params=$fw_model::nominal +wave_every_s=0
+} -match glob -result {1 {FATAL: *+wave_every_s must be positive*}}

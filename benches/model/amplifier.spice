@@ -23,13 +23,18 @@ cload out 0 10p
 rload out 0 1meg
 
 .control
-save v(vcm) v(inn) v(amp_out) @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+set num_threads=1
+save v(vcm) v(inn) v(amp_out) v(vdd) v(xamp.vbn) v(xamp.vbp)
 op
-let bias_ua = @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+* A dead bias core leaves VBN near VSS and VBP near VDD. A live one holds
+* VBN above 0.5 V and VBP at least 0.35 V below VDD at every corner.
+let vbn_v = v(xamp.vbn)
+let vbp_drop_v = v(vdd) - v(xamp.vbp)
 let input_error_mv = (v(inn) - 0.5)*1e3
-echo "bias_ua = $&bias_ua"
+echo "vbn_v = $&vbn_v"
+echo "vbp_drop_v = $&vbp_drop_v"
 echo "input_error_mv = $&input_error_mv"
-if bias_ua < 0.5 or abs(input_error_mv) > 5
+if vbn_v < 0.3 or vbp_drop_v < 0.2 or abs(input_error_mv) > 5
   echo "operating point rejected"
   quit 1
 end
@@ -49,9 +54,11 @@ meas ac gain_10khz_db find gain_db at=10k
 let gbw_hz = 10e3*10^(gain_10khz_db/20)
 
 * Poles above 1 MHz pull the -135 degree point down to about 0.6 MHz, so the
-* second pole is fitted to the excess phase at 100 kHz, near the loop crossover.
+* second pole is fitted to the phase at 100 kHz, near the loop crossover,
+* beyond what the dominant pole (gbw_hz/a0) takes there.
 meas ac phase_100khz_deg find phase_deg at=100k
-let pole2_hz = 100e3/tan(-(phase_100khz_deg + 90)*pi/180)
+let pole1_hz = gbw_hz/a0
+let pole2_hz = 100e3/tan(-phase_100khz_deg*pi/180 - atan(100e3/pole1_hz))
 
 echo "a0 = $&a0"
 echo "gbw_hz = $&gbw_hz"

@@ -1,4 +1,4 @@
-fw_tia square wave at 10 kV/m in the high range
+fw_tia square wave at 10 kV/m in the high range and 100 kV/m in the low range
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/fw_amplifier.spice
@@ -14,7 +14,7 @@ fw_tia square wave at 10 kV/m in the high range
 vdd vdd 0 {vdd}
 vcm vcm_source 0 0.5
 rcm vcm_source vcm 1k
-vrange range_source 0 pwl(0 0 1u {high_range*vdd})
+vrange range_source 0 {high_range*vdd}
 rrange range_source range 1k
 
 * sensor draws current out of IN until the first rising edge
@@ -27,16 +27,26 @@ cload out 0 10p
 rload out 0 1meg
 
 .control
-let last_start = delay + period
-let last_end = delay + 2*period
-
-save v(out)
-tran 10u $&last_end 0 20u
-meas tran out_max_v max v(out) from=$&last_start to=$&last_end
-meas tran out_min_v min v(out) from=$&last_start to=$&last_end
-let transistor_peak_v = (out_max_v - out_min_v)/2
-* enough digits for an agreement well under 0.01%
+set num_threads=1
 set numdgt=9
+let first_edge = delay
+let period_end = delay + period
+save v(out)
+
+* The run starts from the operating point with the sensor current held, so
+* the period from the first rising edge is compared without a settling period.
+* Every time point is written, and the 2 us step resolves the edges.
+tran 10u $&period_end 0 2u
+meas tran out_max_v max v(out) from=$&first_edge to=$&period_end
+meas tran out_min_v min v(out) from=$&first_edge to=$&period_end
+let transistor_peak_v = (out_max_v - out_min_v)/2
 print transistor_peak_v
+wrdata closed_loop_high.txt v(out)
+
+alterparam high_range=0
+alterparam field_kvm=100
+reset
+tran 10u $&period_end 0 2u
+wrdata closed_loop_low.txt v(out)
 .endc
 .end

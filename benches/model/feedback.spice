@@ -20,6 +20,7 @@ cload out 0 10p
 rload out 0 1meg
 
 .control
+set num_threads=1
 save v(out) v(in) v(hold) v(xfb.nh) v(xfb.nl)
 
 * Drive points sit at the output plateaus of 10 kV/m in the high range. IN moves

@@ -22,14 +22,19 @@ cload out 0 10p
 rload out 0 1meg
 
 .control
-save v(in) @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+set num_threads=1
+save v(in) v(vdd) v(xamp.vbn) v(xamp.vbp)
 let frequency = 10e3
 op
-let bias_ua = @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+* A dead bias core leaves VBN near VSS and VBP near VDD. A live one holds
+* VBN above 0.5 V and VBP at least 0.35 V below VDD at every corner.
+let vbn_v = v(xamp.vbn)
+let vbp_drop_v = v(vdd) - v(xamp.vbp)
 let input_error_mv = (v(in) - 0.5)*1e3
-echo "bias_ua = $&bias_ua"
+echo "vbn_v = $&vbn_v"
+echo "vbp_drop_v = $&vbp_drop_v"
 echo "input_error_mv = $&input_error_mv"
-if bias_ua < 0.5 or abs(input_error_mv) > 5
+if vbn_v < 0.3 or vbp_drop_v < 0.2 or abs(input_error_mv) > 5
   echo "operating point rejected"
   quit 1
 end

@@ -17,11 +17,16 @@ cload amp_out 0 10p
 rload amp_out 0 1meg
 
 .control
-save v(amp_out) @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+set num_threads=1
+save v(amp_out) v(vdd) v(xamp.vbn) v(xamp.vbp)
 op
-let bias_ua = @m.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "bias_ua = $&bias_ua"
-if bias_ua < 0.5
+* A dead bias core leaves VBN near VSS and VBP near VDD. A live one holds
+* VBN above 0.5 V and VBP at least 0.35 V below VDD at every corner.
+let vbn_v = v(xamp.vbn)
+let vbp_drop_v = v(vdd) - v(xamp.vbp)
+echo "vbn_v = $&vbn_v"
+echo "vbp_drop_v = $&vbp_drop_v"
+if vbn_v < 0.3 or vbp_drop_v < 0.2
   echo "operating point rejected"
   quit 1
 end
