@@ -1,50 +1,52 @@
 drc off
-cellname create fw_input_stage
-load fw_input_stage
 
-# gap between neighbouring guard rings, small enough for their wells to merge
-set sep 0.5
+# painting on magic's 5 nm grid
 
-# drawing helpers
-
-# magic's internal grid is 5 nm
-proc ongrid {value} {expr {round($value * 200) / 200.0}}
+proc grid {value} {expr {round($value * 200) / 200.0}}
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     paint $layer
 }
 
-# via1 on a vertical (v) or horizontal (h) strip of metal1
-proc via1 {x y {along v}} {
-    lassign [expr {$along eq "v" ? {0.13 0.18} : {0.18 0.13}}] dx dy
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - $dy}] [expr {$y - $dx}] [expr {$x + $dy}] [expr {$y + $dx}]
+proc hwire {layer y x0 x1 {width 0.4}} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x0 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    foreach layer {m2 m3} {
-        rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+proc vwire {layer x y0 y1 {width 0.4}} {
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y0 - $half}] [expr {$x + $half}] [expr {$y1 + $half}]
+}
+
+# cut size, pitch and border of each via, then the metals below and above with
+# their extra enclosure on the sides and on the ends of the row of cuts
+set cuts {
+    via1 {0.15 0.32 0.055 {m1 0 0.03} {m2 0 0.03}}
+    via2 {0.2 0.4 0.04 {m2 0 0.045} {m3 0.025 0.045}}
+}
+
+# every via is drawn with at least two cuts, along x (nx) or along y (ny)
+proc via {layer x y {nx 2} {ny 1}} {
+    lassign [dict get $::cuts $layer] size pitch border below above
+    set hx [expr {$border + $size / 2.0 + ($nx - 1) * $pitch / 2.0}]
+    set hy [expr {$border + $size / 2.0 + ($ny - 1) * $pitch / 2.0}]
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    foreach metal [list $below $above] {
+        lassign $metal name side end
+        lassign [expr {$nx >= $ny ? [list $end $side] : [list $side $end]}] gx gy
+        rect $name [expr {$x - $hx - $gx}] [expr {$y - $hy - $gy}] \
+            [expr {$x + $hx + $gx}] [expr {$y + $hy + $gy}]
     }
 }
 
-proc strap {y x0 x1 {width 0.5}} {
-    rect m2 $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
-}
-
-# vertical metal3 with a via2 at every height listed, optionally carried on to the top edge
-proc rise {x heights {edge {}}} {
-    set heights [lsort -real $heights]
-    set end [expr {$edge eq {} ? [lindex $heights end] + 0.19 : $edge}]
-    rect m3 [expr {$x - 0.2}] [expr {[lindex $heights 0] - 0.19}] [expr {$x + 0.2}] $end
-    foreach y $heights {via2 $x $y}
-}
-
-# metal1 along guard ring centre lines, or across the gap between two rings of one net
-proc bridge {x0 y0 x1 y1} {
-    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+proc stack {x y {nx 2} {ny 1}} {
+    via via1 $x $y $nx $ny
+    via via2 $x $y $nx $ny
 }
 
 proc pin {name layer x0 y0 x1 y1} {
@@ -53,322 +55,448 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# devices, placed by the lower left corner of their guard ring's centre line
+proc tag {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
 
-proc place {name x y device args} {
-    global cell
-    set x [ongrid $x]
-    set y [ongrid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
+# devices
+# a device is placed by the lower left corner of its guard ring's centre line
+
+proc device {name x y type args} {
+    global dev
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     # full via coverage on two sides of a ring puts mcon cuts corner to corner
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args guard 1 full_metal 1 \
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 1 full_metal 1 \
         viagb 75 viagt 75 viagl 75 viagr 75
     lassign [cellname list property [instance list celldef $name] FIXED_BBOX] x0 y0 x1 y1
-    set width [magic::i2u [expr {$x1 - $x0}]]
-    set height [magic::i2u [expr {$y1 - $y0}]]
-    # gate contacts sit this far from the device centre
-    set reach [expr {[dict get $args w] / 2.0 + ([string match p* $device] ? 0.32 : 0.275)}]
-    set cell($name) [dict create {*}$args reach $reach x0 $x x1 [expr {$x + $width}] \
-        cx [expr {$x + $width / 2}] height $height]
-    hang $name [expr {$y + $height}]
-    return [expr {$x + $width}]
-}
+    set x1 [expr {$x + [magic::i2u [expr {$x1 - $x0}]]}]
+    set y1 [expr {$y + [magic::i2u [expr {$y1 - $y0}]]}]
+    set dev($name) [dict create {*}$args x0 $x y0 $y x1 $x1 y1 $y1]
 
-proc hang {name top} {
-    global cell
-    set top [ongrid $top]
-    if {[dict exists $cell($name) y1]} {
-        set dy [ongrid [expr {$top - [get $name y1]}]]
-        select cell $name
-        if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    # ring metal all round, closing the corners that the kit leaves notched
+    foreach {a b c d} [list $x $y $x1 $y  $x $y1 $x1 $y1  $x $y $x $y1  $x1 $y $x1 $y1] {
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
     }
-    set height [get $name height]
-    dict set cell($name) y0 [expr {$top - $height}]
-    dict set cell($name) y1 $top
-    dict set cell($name) cy [expr {$top - $height / 2}]
+    return $x1
 }
 
-proc get {name key} {
-    global cell
-    dict get $cell($name) $key
-}
+proc get {name key} {dict get $::dev($name) $key}
 
 # the kit's finger pitch is the gate length plus one diffusion contact
-proc column {name j} {
-    expr {[get $name cx] + ($j - [get $name nf] / 2.0) * ([get $name l] + 0.29)}
+proc pitch {name} {expr {[get $name l] + 0.29}}
+proc column {name j} {expr {[get $name x0] + 0.57 + $j * [pitch $name]}}
+proc finger {name k} {expr {[column $name $k] + [pitch $name] / 2.0}}
+
+# gate contacts sit 0.51 inside the ring; a bar over them leans away from the diffusion
+proc bar {name side} {
+    expr {$side eq "top" ? [get $name y1] - 0.49 : [get $name y0] + 0.49}
 }
 
-proc finger {name k} {column $name [expr {$k + 0.5}]}
-
 proc gatebar {name side first last} {
-    set y [expr {[get $name cy] + ($side eq "top" ? 1 : -1) * [get $name reach]}]
+    set y [bar $name $side]
     set half [expr {[get $name l] / 2.0 - 0.02}]
-    rect m1 [expr {[finger $name $first] - $half}] [expr {$y - 0.115}] \
-        [expr {[finger $name $last] + $half}] [expr {$y + 0.115}]
-    for {set k $first} {$k <= $last} {incr k} {via1 [finger $name $k] $y h}
+    rect m1 [expr {[finger $name $first] - $half}] [expr {$y - 0.155}] \
+        [expr {[finger $name $last] + $half}] [expr {$y + 0.155}]
     return $y
 }
 
-# dummy gates go straight up to their guard ring
-proc tiegate {name fingers} {
-    set half [expr {[get $name l] / 2.0 - 0.02}]
+# a dummy's gate goes straight to the ring, which carries the row's source net
+proc tiegate {name side fingers} {
+    set edge [expr {$side eq "top" ? [get $name y1] : [get $name y0]}]
+    foreach k $fingers {vwire m1 [finger $name $k] [bar $name $side] $edge 0.5}
+}
+
+# or, where the ring is on another net, to the end column beside it
+proc tiesource {name fingers} {
+    set y [expr {[get $name y1] - 0.51}]
     foreach k $fingers {
-        set x [finger $name $k]
-        rect m1 [expr {$x - $half}] [expr {[get $name cy] + [get $name reach] - 0.115}] \
-            [expr {$x + $half}] [expr {[get $name y1] + 0.115}]
+        set j [expr {$k == 0 ? 0 : [get $name nf]}]
+        set x [column $name $j]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.6}] [expr {$x + 0.115}] [expr {$y + 0.13}]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.13}] [finger $name $k] [expr {$y + 0.13}]
     }
 }
 
-# nets gives one net a diffusion column, tracks the height of each strapped net,
-# and ring the net whose strap also lands on both sides of the guard ring
-proc tie {name nets tracks {ring {}}} {
+# source columns run down to the ring when the device has no lower gate contacts
+proc ground {name columns} {
+    foreach j $columns {
+        rect m1 [expr {[column $name $j] - 0.115}] [get $name y0] \
+            [expr {[column $name $j] + 0.115}] [expr {[get $name y0] + 1}]
+    }
+}
+
+# strap every column of a net at its height; tracks maps net to height
+proc straps {name nets tracks {width 0.8}} {
+    set first [dict create]
+    set last [dict create]
     set j 0
     foreach net $nets {
-        if {[dict exists $tracks $net]} {via1 [column $name $j] [dict get $tracks $net]}
+        if {[dict exists $tracks $net]} {
+            via via1 [column $name $j] [dict get $tracks $net] 1 2
+            if {![dict exists $first $net]} {dict set first $net [column $name $j]}
+            dict set last $net [column $name $j]
+        }
         incr j
     }
-    if {$ring ne {}} {
-        foreach x [list [get $name x0] [get $name x1]] {via1 $x [dict get $tracks $ring]}
+    dict for {net x0} $first {
+        hwire m2 [dict get $tracks $net] $x0 [dict get $last $net] $width
     }
 }
 
-# folding sinks
-# four rows of two-finger stacks, point symmetric about the centre, dummies at both ends
-
-set sinknets {
-    {F1 S1 VSS S2 F2 S2 VSS S1 F1 S1 VSS}
-    {F2 S2 VSS S1 F1 S1 VSS S2 F2 S2 VSS}
-    {VSS S2 F2 S2 VSS S1 F1 S1 VSS S2 F2}
-    {VSS S1 F1 S1 VSS S2 F2 S2 VSS S1 F1}
-}
-set sink {nfet_01v8_lvt w 24 l 20}
-set y 0
-for {set r 0} {$r < 4} {incr r} {
-    set x [place sink${r}l 0 $y {*}$sink nf 1]
-    set x [place sink$r [expr {$x + $sep}] $y {*}$sink nf 10]
-    place sink${r}r [expr {$x + $sep}] $y {*}$sink nf 1
-    set cy [get sink$r cy]
-    set tracks($r) [dict create F1 [expr {$cy + 9}] S1 [expr {$cy + 4.5}] VSS $cy \
-        S2 [expr {$cy - 4.5}] F2 [expr {$cy - 9}]]
-    tie sink$r [lindex $sinknets $r] $tracks($r) VSS
-    foreach dummy [list sink${r}l sink${r}r] {
-        tie $dummy {VSS VSS} $tracks($r) VSS
-        tiegate $dummy 0
-    }
-    dict for {net height} $tracks($r) {strap $height -0.3 [expr {[get sink${r}r x1] + 0.3}] 1.0}
-    lappend vbn [gatebar sink$r top 0 9]
-    strap [lindex $vbn end] [column sink$r 0.5] [column sink$r 9.5] 0.4
-    foreach a [list sink${r}l sink$r] b [list sink$r sink${r}r] {
-        bridge [get $a x1] [get $a y0] [get $b x0] [get $a y1]
-    }
-    if {$r > 0} {bridge [get sink${r}l x0] [get sink[expr {$r - 1}] y1] [get sink${r}r x1] [get sink$r y0]}
-    set y [expr {[get sink$r y1] + $sep}]
-}
-set sinktop [get sink3 y1]
-set xmid [get sink0 cx]
-set xleft -1
-set xright [expr {[get sink0r x1] + 1}]
-
-# every midpoint of a side joined into one net
-foreach net {S1 S2} side {-1 1} {
-    set heights {}
-    for {set r 0} {$r < 4} {incr r} {lappend heights [dict get $tracks($r) $net]}
-    rise [expr {$xmid + $side * 1.5 * 20.29}] $heights
+# columns of a row of units, each unit beginning and ending on the row's source
+proc unitnets {source units dummy} {
+    set nets [list $source]
+    foreach unit $units {lappend nets {*}[lrange $unit 0 end-1]}
+    lappend nets $source $source
+    return $nets
 }
 
 # input pair
-# ABBA over BAAB in one well tied to TAIL, drains at the outer ends of each row
+# ABBA over BAAB in one n-well on TAIL, drawn in its own cell and placed turned
+# through a right angle, so that its rows stand beside the sink rows
 
-set unit {pfet_01v8_lvt w 25 l 2}
-# a guard ring is nf (l + 0.29) + 1.14 wide
-set pairleft [expr {$xmid - (1 * 2.29 + 1.14) - 2 * (15 * 2.29 + 1.14) - 2.5 * $sep}]
-set y [expr {$sinktop + 2}]
-foreach r {0 1} order {{M1 M2 M2 M1} {M2 M1 M1 M2}} {
-    set row [list pair${r}l]
-    set x [place pair${r}l $pairleft $y {*}$unit nf 1]
-    set cy [get pair${r}l cy]
-    if {$r == 0} {
-        set tracks(p$r) [dict create F1 [expr {$cy + 6}] TAIL $cy F2 [expr {$cy - 6}]]
-    } else {
-        set tracks(p$r) [dict create F2 [expr {$cy + 6}] TAIL $cy F1 [expr {$cy - 6}]]
-    }
-    # M1 takes its gates from the channel between the rows, M2 from the outer edges
-    set inner [expr {$r == 0 ? "top" : "bottom"}]
-    set outer [expr {$r == 0 ? "bottom" : "top"}]
-    foreach device $order i {0 1 2 3} {
-        set name pair$r$i
-        set x [place $name [expr {$x + $sep}] $y {*}$unit nf 15]
-        lappend row $name
-        set drain [expr {$device eq "M1" ? "F1" : "F2"}]
-        set nets {}
-        for {set j 0} {$j <= 15} {incr j} {
-            lappend nets [expr {($j + ($i >= 2)) % 2 ? "TAIL" : $drain}]
+set pair fw_input_stage_pair
+load $pair
+set pairorder {{M1 M2 M2 M1} {M2 M1 M1 M2}}
+set pairunit 16
+set pairnf [expr {4 * $pairunit + 2}]
+set drain {M1 F1 M2 F2}
+
+# the rows keep their own rings, apart, to hold down the coupling between the
+# gate contacts of the two inputs that face each other across the middle
+set pairgap 1.0
+
+# M1 takes its gates along the lower edge of each row, M2 along the upper edge
+set side {M1 bottom M2 top}
+
+set y 0
+foreach order $pairorder r {0 1} {
+    device pair$r 0 $y pfet_01v8_lvt w 23.44 l 2 nf $pairnf topc 1 botc 1
+    set cy [expr {$y + 12.55}]
+    set tracks(pair$r) [dict create F1 [expr {$cy - 6}] TAIL $cy F2 [expr {$cy + 6}]]
+
+    set units {}
+    foreach device $order {
+        set unit {}
+        for {set j 0} {$j < $pairunit} {incr j} {
+            lappend unit [expr {$j % 2 ? [dict get $drain $device] : "TAIL"}]
         }
-        tie $name $nets $tracks(p$r) TAIL
-        gatebar $name [expr {$device eq "M1" ? $inner : $outer}] 0 14
+        lappend units [linsert $unit end TAIL]
     }
-    place pair${r}r [expr {$x + $sep}] $y {*}$unit nf 1
-    lappend row pair${r}r
-    foreach dummy [list pair${r}l pair${r}r] {
-        tie $dummy {TAIL TAIL} $tracks(p$r) TAIL
-        tiegate $dummy 0
+    dict for {net height} $tracks(pair$r) {
+        hwire m2 $height [column pair$r 0] [column pair$r $pairnf] 1.0
     }
-    foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
-        bridge [get $a x1] [get $a y0] [get $b x0] [get $a y1]
+    straps pair$r [unitnets TAIL $units TAIL] $tracks(pair$r) 1.0
+    rect m2 [get pair$r x0] [expr {$cy - 0.5}] [get pair$r x1] [expr {$cy + 0.5}]
+    foreach x [list [get pair$r x0] [get pair$r x1]] {via via1 $x $cy 1 2}
+
+    # one gate bar for each run of units of one device
+    set start 0
+    foreach device $order next [concat [lrange $order 1 end] {{}}] i {0 1 2 3} {
+        if {$device ne $next} {
+            gatebar pair$r [dict get $side $device] [expr {1 + $start * $pairunit}] \
+                [expr {($i + 1) * $pairunit}]
+            set start [expr {$i + 1}]
+        }
     }
-    if {$r == 1} {bridge $pairleft [get pair0l y1] [get pair1r x1] [get pair1l y0]}
-    dict for {net height} $tracks(p$r) {
-        strap $height [expr {$pairleft - 0.3}] [expr {[get pair${r}r x1] + 0.3}]
+    tiegate pair$r [expr {$r == 0 ? "top" : "bottom"}] [list 0 [expr {$pairnf - 1}]]
+    set y [expr {[get pair$r y1] + $pairgap}]
+}
+
+foreach x [list [get pair0 x0] [get pair0 x1]] {
+    rect m1 [expr {$x - 0.115}] [get pair0 y1] [expr {$x + 0.115}] [get pair1 y0]
+}
+rect nwell [expr {[get pair0 x0] - 0.265}] [get pair0 y1] [expr {[get pair0 x1] + 0.265}] [get pair1 y0]
+
+# each outer bar reaches the middle bar of its input through two risers at each
+# end unit, INP across the lower row and INN across the upper row; they jog
+# along the gap between the rows, clear of the other input's gate contacts
+set bottom0 [bar pair0 bottom]
+set bottom1 [bar pair1 bottom]
+set top0 [bar pair0 top]
+set top1 [bar pair1 top]
+set gapinn [expr {[get pair0 y1] + 0.2}]
+set gapinp [expr {[get pair0 y1] + 0.8}]
+set edge $pairunit
+foreach step {1 -1} end [list $edge [expr {$pairnf - 1 - $edge}]] {
+    set inp [list [expr {$end - $step}] $end]
+    set inn [list [expr {$end - 3 * $step}] [expr {$end - 2 * $step}]]
+    set land [list [expr {$end + $step}] [expr {$end + 2 * $step}]]
+    foreach k $inp {
+        set x [finger pair0 $k]
+        stack $x $bottom0
+        vwire m3 $x $bottom0 $gapinp
+        via via2 $x $gapinp
     }
-    set y [expr {[get pair${r}l y1] + $sep}]
-}
-set pairright [get pair1r x1]
-set pairtop [get pair1l y1]
-
-set inp0 [expr {[get pair00 cy] + [get pair00 reach]}]
-set inp1 [expr {[get pair10 cy] - [get pair10 reach]}]
-rect m2 $xleft [expr {$inp0 - 0.2}] $pairright [expr {$inp1 + 0.2}]
-set inn0 [expr {[get pair00 cy] - [get pair00 reach]}]
-set inn1 [expr {[get pair10 cy] + [get pair10 reach]}]
-set xinn [expr {$pairleft - 1.2}]
-strap $inn0 $xleft $pairright 0.4
-strap $inn1 [expr {$xinn - 0.3}] $pairright 0.4
-rise $xinn [list $inn0 $inn1]
-
-foreach net {F1 F2} dummy {pair0l pair0r} {
-    set heights [list [dict get $tracks(p0) $net] [dict get $tracks(p1) $net]]
-    for {set r 0} {$r < 4} {incr r} {lappend heights [dict get $tracks($r) $net]}
-    rise [get $dummy cx] $heights
-}
-
-# mirror and p cascodes in the VDD well
-# mirror fingers AABBBBAA between dummies, cascodes ABBA
-
-place mm 10 [expr {$pairtop + 2.5}] pfet_01v8_lvt w 12.5 l 10 nf 10
-set ceiling [get mm y1]
-set x [get mm x1]
-foreach name {mpc1a mpc2a mpc2b mpc1b} {
-    set x [place $name [expr {$x + $sep}] [get mm y0] pfet_01v8_lvt w 10 l 1 nf 1]
-    hang $name $ceiling
-}
-set cy [get mpc1a cy]
-set track [dict create VDD [expr {$cy + 4.2}] P1 [expr {$cy + 2.8}] P2 [expr {$cy + 1.4}] \
-    GP $cy MA [expr {$cy - 1.4}] MB [expr {$cy - 3.8}]]
-
-tie mm {VDD VDD P1 VDD P2 VDD P2 VDD P1 VDD VDD} $track VDD
-tiegate mm {0 9}
-strap [dict get $track VDD] [expr {[get mm x0] - 0.3}] [expr {[get mm x1] + 0.3}]
-foreach net {P1 P2} {
-    strap [dict get $track $net] [expr {[get mm x0] - 0.3}] [expr {[get mpc1b x1] + 0.3}]
-}
-foreach name {mpc1a mpc2a mpc2b mpc1b} nets {{GP P1} {MA P2} {P2 MA} {P1 GP}} {
-    tie $name $nets $track
-    set vbpc [gatebar $name top 0 0]
-}
-foreach a {mm mpc1a mpc2a mpc2b} b {mpc1a mpc2a mpc2b mpc1b} {
-    bridge [get $a x1] [get $b y0] [get $b x0] $ceiling
-}
-set xvbpc [expr {([get mpc1a x1] + [get mpc2a x0]) / 2}]
-strap $vbpc [column mpc1a 0.5] [column mpc1b 0.5] 0.4
-strap [dict get $track GP] [expr {[get mpc1a x0] - 0.3}] $xright
-
-set ma [gatebar mm bottom 1 8]
-set xma [expr {([get mpc2a x1] + [get mpc2b x0]) / 2}]
-strap $ma [column mm 1.5] [expr {$xma + 0.3}] 0.4
-rise $xma [list $ma [dict get $track MA]]
-
-# tail source beside the pair, in the same VDD well
-
-set x [expr {$pairleft - 3.5 - (12 * 2.29 + 1.14)}]
-place mt $x [get mm y0] pfet_01v8_lvt w 10 l 2 nf 12
-hang mt [expr {[get mm y0] - $sep}]
-bridge [get mt x0] [get mt y1] [get mt x1] [get mm y0]
-set cy [get mt cy]
-set nets {}
-for {set j 0} {$j <= 12} {incr j} {lappend nets [expr {$j % 2 ? "TAIL" : "VDD"}]}
-tie mt $nets [dict create VDD [expr {$cy + 2.5}] TAIL [expr {$cy - 2.5}]] VDD
-strap [expr {$cy + 2.5}] [expr {$x - 0.3}] [expr {[get mt x1] + 0.3}]
-# TAIL enters through the pair's guard ring, which carries it to every row
-strap [expr {$cy - 2.5}] [expr {$x - 0.3}] [expr {$pairleft + 0.3}]
-via1 $pairleft [expr {$cy - 2.5}]
-set vbp [gatebar mt bottom 0 11]
-strap $vbp [column mt 0.5] [column mt 11.5] 0.4
-
-# class-AB replica, the p device in its own well on MA
-
-set x [place mrp [expr {[get mpc1b x1] + 2.25}] [get mm y0] pfet_01v8_lvt w 10 l 1 nf 2]
-hang mrp [expr {$ceiling - 1}]
-place mrn [expr {$x + 2.3}] [get mm y0] nfet_01v8_lvt w 10 l 1 nf 1
-hang mrn [expr {$ceiling - 1}]
-tie mrp {MA MB MA} $track MA
-tie mrn {MA MB} $track
-strap [dict get $track MA] [expr {[get mpc1a x0] - 0.3}] [expr {[get mrn x1] + 0.3}]
-set vabp [gatebar mrp top 0 1]
-strap $vabp [column mrp 0.5] [column mrp 1.5] 0.4
-set vabn [gatebar mrn top 0 0]
-strap $vabn [column mrn 0.5] [column mrn 1] 0.4
-
-# mrn's ring down to the sinks' VSS strap
-set vss [expr {[get mrn cy] - 4.6}]
-set xvss [expr {([get mrp x1] + [get mrn x0]) / 2}]
-via1 [get mrn x0] $vss
-strap $vss [expr {$xvss - 0.2}] [get mrn x0] 0.38
-rise $xvss [list $vss [dict get $tracks(3) VSS]]
-
-# n cascodes on the sinks
-
-set x [place mc2 [expr {$pairright + 8}] [expr {$sinktop + $sep}] nfet_01v8_lvt w 10 l 1 nf 1]
-place mc1 [expr {$x + 8}] [expr {$sinktop + $sep}] nfet_01v8_lvt w 10 l 1 nf 1
-foreach name {mc2 mc1} {bridge [get $name x0] $sinktop [get $name x1] [get $name y0]}
-set cy [get mc2 cy]
-set drain [expr {$cy + 2.5}]
-set source [expr {$cy - 2.5}]
-tie mc2 {MB F2} [dict create MB $drain F2 $source]
-tie mc1 {GN F1} [dict create GN $drain F1 $source]
-set xmb [expr {[get mc2 x1] + 2}]
-set xvbnc [expr {[get mc2 x1] + 4}]
-set xf2 [expr {[get mc2 x0] - 2}]
-set xf1 [expr {[get mc1 x1] + 2}]
-strap $drain [expr {[get mc2 x0] - 0.3}] [expr {$xmb + 0.3}]
-strap $source [expr {$xf2 - 0.3}] [expr {[get mc2 x1] + 0.3}]
-strap $source [expr {[get mc1 x0] - 0.3}] [expr {$xf1 + 0.3}]
-strap $drain [expr {[get mc1 x0] - 0.3}] $xright
-rise $xmb [list $drain [dict get $track MB]]
-rise $xf2 [list $source [dict get $tracks(3) F2]]
-rise $xf1 [list $source [dict get $tracks(3) F1]]
-strap [dict get $track MB] [expr {[get mrp x0] - 0.3}] [expr {$xmb + 0.3}]
-set vbnc [gatebar mc2 top 0 0]
-gatebar mc1 top 0 0
-strap $vbnc [column mc2 0.5] [column mc1 0.5] 0.4
-
-# ring metal, closing the corners that the kit leaves notched
-
-foreach name [array names cell] {
-    lassign [list [get $name x0] [get $name y0] [get $name x1] [get $name y1]] x0 y0 x1 y1
-    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        bridge $a $b $c $d
+    foreach k $inn {
+        set x [finger pair0 $k]
+        stack $x $top1
+        vwire m3 $x $top1 $gapinn
+        via via2 $x $gapinn
+    }
+    hwire m2 $gapinp [finger pair0 [lindex $inp 0]] [finger pair0 [lindex $land 1]] 0.3
+    hwire m2 $gapinn [finger pair0 [lindex $inn 0]] [finger pair0 [lindex $land 1]] 0.3
+    foreach k $land {
+        set x [finger pair0 $k]
+        vwire m2 $x $gapinp $bottom1
+        via via1 $x $bottom1
+        vwire m2 $x $gapinn $top0
+        via via1 $x $top0
     }
 }
 
-# rails and ports
+# drains of the two rows joined at both ends of the rows
+foreach net {F1 F2} fingers [list [list 2 [expr {$pairnf - 3}]] [list 3 [expr {$pairnf - 4}]]] {
+    foreach k $fingers {
+        set x [finger pair0 $k]
+        set low [dict get $tracks(pair0) $net]
+        set high [dict get $tracks(pair1) $net]
+        vwire m3 $x $low $high
+        via via2 $x $low
+        via via2 $x $high
+    }
+}
 
-set ytop [expr {$ceiling + 2}]
-rect m1 $xleft -2 $xright 0.115
-rect m1 $xleft [expr {$ceiling - 0.115}] $xright $ytop
-pin VSS m1 $xleft -2 [expr {$xleft + 4}] 0.115
-pin VDD m1 $xleft [expr {$ceiling - 0.115}] [expr {$xleft + 4}] $ytop
-pin INP m2 $xleft [expr {$inp0 - 0.2}] [expr {$xleft + 1}] [expr {$inp1 + 0.2}]
-pin INN m2 $xleft [expr {$inn0 - 0.2}] [expr {$xleft + 1}] [expr {$inn0 + 0.2}]
-set gp [dict get $track GP]
-pin GP m2 [expr {$xright - 1}] [expr {$gp - 0.25}] $xright [expr {$gp + 0.25}]
-pin GN m2 [expr {$xright - 1}] [expr {$drain - 0.25}] $xright [expr {$drain + 0.25}]
+select top cell
+lassign [lmap value [box values] {magic::i2u $value}] pairleft pairbottom
 
-foreach name {VBP VBPC VBN VABP VABN VBNC} \
-        x [list [get mt cx] $xvbpc $xmid [column mrp 1] [column mrn 1] $xvbnc] \
-        heights [list $vbp $vbpc $vbn $vabp $vabn $vbnc] {
-    rise $x $heights $ytop
-    pin $name m3 [expr {$x - 0.2}] [expr {$ytop - 1}] [expr {$x + 0.2}] $ytop
+# the pair's own u along its rows becomes y, and its v across the rows becomes x
+load fw_input_stage
+box values ${pairbottom}um ${pairleft}um ${pairbottom}um ${pairleft}um
+getcell $pair 90v
+set pairwidth [expr {[get pair1 y1]}]
+set pairlength [expr {[get pair0 x1]}]
+
+# folding sinks
+# units VSS S F S VSS (two stacks sharing F), two units a row, six rows in a
+# checkerboard, a dummy finger on VSS at each end of every row
+
+set sinkorder {{A B} {B A} {A B} {B A} {A B} {B A}}
+set sinknets {A {S1 F1} B {S2 F2}}
+set sinkleft [expr {$pairwidth + 1.3}]
+set y 0
+foreach order $sinkorder r {0 1 2 3 4 5} {
+    set name sink$r
+    device $name $sinkleft $y nfet_01v8_lvt w 20 l 20 nf 10 topc 1 botc 0
+    set units {}
+    foreach unit $order {
+        lassign [dict get $sinknets $unit] s f
+        lappend units [list VSS $s $f $s VSS]
+    }
+    set nets [unitnets VSS $units VSS]
+
+    # the left unit's drain at the bottom, the right unit's drain on top
+    set centre [expr {$y + 10.475}]
+    lassign [dict get $sinknets [lindex $order 0]] s f
+    set tracks($name) [dict create $f [expr {$centre - 7}] $s [expr {$centre - 2.5}]]
+    lassign [dict get $sinknets [lindex $order 1]] s f
+    dict set tracks($name) $s [expr {$centre + 2.5}]
+    dict set tracks($name) $f [expr {$centre + 7}]
+    dict for {net height} $tracks($name) {
+        hwire m2 $height [column $name 0] [column $name 10] 1.0
+    }
+    straps $name $nets $tracks($name) 1.0
+
+    set columns {}
+    set j 0
+    foreach net $nets {
+        if {$net eq "VSS"} {lappend columns $j}
+        incr j
+    }
+    ground $name $columns
+    gatebar $name top 1 8
+    tiegate $name top {0 9}
+    set y [get $name y1]
+}
+set sinkright [get sink0 x1]
+set sinktop $y
+
+# drains, midpoints and VBN risers, each matched side doubled
+set centre [expr {($sinkleft + $sinkright) / 2}]
+foreach net {S1 S2} offsets {{-30 -28} {28 30}} {
+    foreach offset $offsets {
+        set x [expr {$centre + $offset}]
+        set heights {}
+        foreach r {0 1 2 3 4 5} {lappend heights [dict get $tracks(sink$r) $net]}
+        vwire m3 $x [lindex [lsort -real $heights] 0] [lindex [lsort -real $heights] end]
+        foreach height $heights {via via2 $x $height 1 2}
+    }
+}
+
+# mirror, cascodes, tail source and class-AB replica above the sinks
+# PMOS in the VDD well from the tail source on, NMOS just above the sinks at the right
+
+set mirrororder {A B B A}
+set mirrornets {A P1 B P2}
+set pmosbottom [expr {$sinktop + 1}]
+set x [device mt [expr {$pairwidth + 1.9}] $pmosbottom pfet_01v8_lvt w 10 l 2 nf 14 topc 1 botc 0]
+set x [device mm [expr {$x + 0.5}] $pmosbottom pfet_01v8_lvt w 12.5 l 10 nf 10 topc 1 botc 0]
+device mpc2 [expr {$x + 0.5}] $pmosbottom pfet_01v8_lvt w 10 l 1 nf 4 topc 1 botc 0
+set x [expr {$sinkright - 6.3}]
+foreach name {mc1 mc2 mrn} {
+    device $name $x [expr {$sinktop + 0.5}] nfet_01v8_lvt w 5 l 1 nf 4 topc 1 botc 0
+    rect m1 $x $sinktop [expr {$x + 6.3}] [expr {$sinktop + 0.5}]
+    set x [expr {$x - 6.3}]
+}
+device mrp [expr {[get mrn x0] - 7.3}] $pmosbottom pfet_01v8_lvt w 10 l 1 nf 4 topc 1 botc 0
+device mpc1 [get mc1 x0] [expr {[get mc1 y1] + 1}] pfet_01v8_lvt w 10 l 1 nf 4 topc 1 botc 0
+
+# band tracks
+set ma [expr {$pmosbottom + 2}]
+set mb [expr {$pmosbottom + 4}]
+set p2 [expr {$pmosbottom + 6}]
+set p1 [expr {$pmosbottom + 8.5}]
+set local [expr {$sinktop + 1.5}]
+set gn [expr {$sinktop + 3.5}]
+set gp [expr {[get mpc1 y0] + 6.2}]
+
+set units {}
+foreach unit $mirrororder {
+    set drain [dict get $mirrornets $unit]
+    lappend units [list VDD $drain VDD]
+}
+set nets [unitnets VDD $units VDD]
+straps mm $nets [dict create P1 $p1 P2 $p2]
+ground mm {0 1 3 5 7 9 10}
+
+set nets [unitnets VDD [lrepeat 6 {VDD TAIL VDD}] VDD]
+set tail [list [expr {$pmosbottom + 3}] [expr {$pmosbottom + 8}]]
+foreach height $tail {
+    straps mt $nets [dict create TAIL $height]
+    hwire m2 $height $pairwidth [column mt 2] 0.8
+    via via1 $pairwidth $height 1 2
+}
+ground mt {0 1 3 5 7 9 11 13 14}
+
+foreach name {mpc2 mpc1 mrp mrn mc2 mc1} source {P2 P1 MA MB F2 F1} drain {MA GP MB MA MB GN} \
+        levels [list [dict create P2 $p2 MA $ma] [dict create P1 $p1 GP $gp] \
+            [dict create MA $ma MB $mb] [dict create MB $mb MA $ma] \
+            [dict create F2 $local MB $mb] [dict create F1 $local GN $gn]] {
+    straps $name [list $source $source $drain $source $source] $levels
+}
+
+# gates, dummies to their rings
+foreach name {mt mm mpc2 mpc1 mrp mrn mc2 mc1} {
+    set last [expr {[get $name nf] - 2}]
+    gatebar $name top 1 $last
+    if {$name in {mt mm mrp}} {
+        tiegate $name top [list 0 [expr {$last + 1}]]
+    } else {
+        tiesource $name [list 0 [expr {$last + 1}]]
+    }
+}
+
+# MA from the mirror gates down to its track, and the replica's well on MA
+set x [expr {[column mm 9] - 2.5}]
+stack $x [bar mm top]
+vwire m3 $x [bar mm top] $ma
+via via2 $x $ma
+hwire m2 $ma $x [column mrn 2] 0.8
+foreach x [list [get mrp x0] [get mrp x1]] {via via1 $x $ma 1 2}
+hwire m2 $mb [column mrp 2] [column mc2 2] 0.8
+
+# sink drains up to the n cascodes, doubled
+foreach net {F1 F2} name {mc1 mc2} {
+    foreach j {1 3} {
+        set x [column $name $j]
+        set heights {}
+        foreach r {0 1 2 3 4 5} {lappend heights [dict get $tracks(sink$r) $net]}
+        vwire m3 $x [lindex [lsort -real $heights] 0] $local
+        foreach height [concat $heights $local] {via via2 $x $height 1 2}
+    }
+}
+
+# sink drains across to the pair's drain straps in its upper row, from two sink
+# rows; F2 runs on past its strap to the length of F1
+set bridge [expr {$pairwidth + 0.7}]
+set reach [dict get $tracks(pair1) F1]
+foreach net {F1 F2} {
+    foreach r {1 4} {
+        set height [dict get $tracks(sink$r) $net]
+        hwire m2 $height $bridge [column sink$r 0] 1.0
+        via via2 $bridge $height
+        hwire m3 $height $reach $bridge
+        via via2 [dict get $tracks(pair1) $net] $height 1 2
+    }
+}
+hwire m2 $p1 [column mm 8] [column mpc1 0] 0.8
+hwire m2 $p2 [column mm 6] [column mpc2 0] 0.8
+
+# rails
+
+set left -0.265
+set right [expr {$sinkright + 0.265}]
+set bottom -1.6
+set top [expr {$pairlength + 1.6}]
+rect m1 $left $bottom $right [expr {$bottom + 1.2}]
+rect m1 $sinkleft [expr {$bottom + 1.2}] $sinkright 0
+rect m1 $left [expr {$top - 1.2}] $right $top
+foreach name {mt mm mm mm mpc2 mpc1} share {0.5 0.2 0.5 0.8 0.5 0.5} {
+    set x [expr {[get $name x0] + $share * ([get $name x1] - [get $name x0])}]
+    rect m1 [expr {$x - 0.25}] [get $name y1] [expr {$x + 0.25}] [expr {$top - 0.6}]
+}
+pin VSS m1 $left $bottom [expr {$left + 4}] [expr {$bottom + 1.2}]
+pin VDD m1 $left [expr {$top - 1.2}] [expr {$left + 4}] $top
+
+# bias risers to the top edge, VBN clear of the pair
+
+set x [expr {$sinkleft + 21.5}]
+foreach r {0 1 2 3 4 5} {stack $x [bar sink$r top]}
+set risers [list VBN $x [bar sink0 top]]
+foreach net {VBP VBPC VABP VABN VBNC} name {mt mpc2 mrp mrn mc2} k {2 1 1 1 1} {
+    set x [finger $name $k]
+    stack $x [bar $name top]
+    lappend risers $net $x [bar $name top]
+}
+foreach {net x y} $risers {
+    vwire m3 $x $y $top
+    pin $net m3 [expr {$x - 0.2}] [expr {$top - 0.6}] [expr {$x + 0.2}] $top
+}
+
+set join [expr {$pairlength - 2.5}]
+set x [finger mpc1 1]
+stack $x [bar mpc1 top]
+vwire m3 $x [bar mpc1 top] $join
+via via2 $x $join
+via via2 [finger mpc2 1] $join
+hwire m2 $join [finger mpc2 1] $x
+
+set x [finger mc1 1]
+via via1 $x [bar mc1 top]
+hwire m2 [bar mc1 top] [finger mc2 1] $x
+
+# inputs at the bottom edge, each from its first outer bar
+
+foreach net {INP INN} v [list $bottom0 $top1] {
+    set y [finger pair0 1]
+    via via1 $v $y 1 2
+    vwire m2 $v $bottom $y
+    pin $net m2 [expr {$v - 0.2}] $bottom [expr {$v + 0.2}] [expr {$bottom + 0.6}]
+}
+
+# outputs at the right edge
+# GN runs 8.5 um back past its drain to match GP, whose drain column is twice as long
+
+foreach net {GP GN} name {mpc1 mc1} height [list $gp $gn] stub {0 8.5} {
+    hwire m2 $height [expr {[column $name 2] - $stub}] [expr {$right - 0.2}]
+    pin $net m2 [expr {$right - 0.6}] [expr {$height - 0.2}] $right [expr {$height + 0.2}]
+}
+
+# inner nets named for the layout checks
+foreach {net x y} [list \
+        F1 [column sink0 3] [dict get $tracks(sink0) F1] \
+        F2 [column sink0 7] [dict get $tracks(sink0) F2] \
+        S1 [column sink0 2] [dict get $tracks(sink0) S1] \
+        S2 [column sink0 6] [dict get $tracks(sink0) S2] \
+        TAIL [column mt 2] [lindex $tail 0] \
+        P1 [column mm 2] $p1 \
+        P2 [column mm 4] $p2 \
+        MA [column mpc2 2] $ma \
+        MB [column mrn 1] $mb] {
+    tag $net m2 [expr {$x + 0.8}] $y
 }
 
 gds write build/layout/fw_input_stage.gds
+for {set i 1} {$i <= [feedback count]} {incr i} {feedback find $i; puts "FEEDBACK [box values] [feedback why]"}
 quit -noprompt
