@@ -246,8 +246,10 @@ foreach step {1 -1} end [list $edge [expr {$pairnf - 1 - $edge}]] {
     }
 }
 
-# drains of the two rows joined at both ends of the rows
-foreach net {F1 F2} fingers [list [list 2 [expr {$pairnf - 3}]] [list 3 [expr {$pairnf - 4}]]] {
+# drains of the two rows joined at both ends of the rows, clear of the risers,
+# which stand near the unit edges
+set rungs {F1 {2 3 63 62} F2 {4 5 61 60}}
+dict for {net fingers} $rungs {
     foreach k $fingers {
         set x [finger pair0 $k]
         set low [dict get $tracks(pair0) $net]
@@ -407,19 +409,18 @@ foreach net {F1 F2} name {mc1 mc2} {
     }
 }
 
-# sink drains across to the pair's drain straps in its upper row, from two sink
-# rows; F2 runs on past its strap to the length of F1
-set bridge [expr {$pairwidth + 0.7}]
-set reach [dict get $tracks(pair1) F1]
+# the pair's drains reach the first sink row along the rungs at the lower end;
+# both rungs start at the outer F1 strap, so that F1 and F2 carry equal lengths
 foreach net {F1 F2} {
-    foreach r {1 4} {
-        set height [dict get $tracks(sink$r) $net]
-        hwire m2 $height $bridge [column sink$r 0] 1.0
-        via via2 $bridge $height
-        hwire m3 $height $reach $bridge
-        via via2 [dict get $tracks(pair1) $net] $height 1 2
+    set height [dict get $tracks(sink0) $net]
+    foreach k [lrange [dict get $rungs $net] 0 1] x {55 56.5} {
+        set y [finger pair0 $k]
+        hwire m3 $y [dict get $tracks(pair0) F1] $x
+        vwire m3 $x $y $height
+        via via2 $x $height 1 2
     }
 }
+
 hwire m2 $p1 [column mm 8] [column mpc1 0] 0.8
 hwire m2 $p2 [column mm 6] [column mpc2 0] 0.8
 
