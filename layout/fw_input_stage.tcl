@@ -156,6 +156,37 @@ proc unitnets {source units dummy} {
 # ABBA over BAAB in one n-well on TAIL, drawn in its own cell and placed turned
 # through a right angle, so that its rows stand beside the sink rows
 
+# the first and last finger of each run of units of one device in a row
+proc pairruns {order device} {
+    global pairunit
+    set runs {}
+    set i 0
+    foreach unit $order {
+        if {$unit eq $device} {
+            set first [expr {1 + $i * $pairunit}]
+            set last [expr {($i + 1) * $pairunit}]
+            if {[llength $runs] && [lindex $runs end 1] == $first - 1} {
+                lset runs end 1 $last
+            } else {
+                lappend runs [list $first $last]
+            }
+        }
+        incr i
+    }
+    return $runs
+}
+
+# the two fingers of one run nearest to another run, leaving out those in use
+proc nearest {run other used} {
+    lassign $other first last
+    set ranked {}
+    for {set k [lindex $run 0]} {$k <= [lindex $run 1]} {incr k} {
+        if {$k in $used} continue
+        lappend ranked [list $k [expr {$k < $first ? $first - $k : ($k > $last ? $k - $last : 0)}]]
+    }
+    lmap pick [lrange [lsort -integer -index 1 $ranked] 0 1] {lindex $pick 0}
+}
+
 set pair fw_input_stage_pair
 load $pair
 set pairorder {{M1 M2 M2 M1} {M2 M1 M1 M2}}
@@ -191,13 +222,9 @@ foreach order $pairorder r {0 1} {
     rect m2 [get pair$r x0] [expr {$cy - 0.5}] [get pair$r x1] [expr {$cy + 0.5}]
     foreach x [list [get pair$r x0] [get pair$r x1]] {via via1 $x $cy 1 2}
 
-    # one gate bar for each run of units of one device
-    set start 0
-    foreach device $order next [concat [lrange $order 1 end] {{}}] i {0 1 2 3} {
-        if {$device ne $next} {
-            gatebar pair$r [dict get $side $device] [expr {1 + $start * $pairunit}] \
-                [expr {($i + 1) * $pairunit}]
-            set start [expr {$i + 1}]
+    foreach device {M1 M2} {
+        foreach run [pairruns $order $device] {
+            gatebar pair$r [dict get $side $device] {*}$run
         }
     }
     tiegate pair$r [expr {$r == 0 ? "top" : "bottom"}] [list 0 [expr {$pairnf - 1}]]
@@ -209,40 +236,38 @@ foreach x [list [get pair0 x0] [get pair0 x1]] {
 }
 rect nwell [expr {[get pair0 x0] - 0.265}] [get pair0 y1] [expr {[get pair0 x1] + 0.265}] [get pair1 y0]
 
-# each outer bar reaches the middle bar of its input through two risers at each
-# end unit, INP across the lower row and INN across the upper row; they jog
-# along the gap between the rows, clear of the other input's gate contacts
-set bottom0 [bar pair0 bottom]
-set bottom1 [bar pair1 bottom]
-set top0 [bar pair0 top]
-set top1 [bar pair1 top]
-set gapinn [expr {[get pair0 y1] + 0.2}]
-set gapinp [expr {[get pair0 y1] + 0.8}]
-set edge $pairunit
-foreach step {1 -1} end [list $edge [expr {$pairnf - 1 - $edge}]] {
-    set inp [list [expr {$end - $step}] $end]
-    set inn [list [expr {$end - 3 * $step}] [expr {$end - 2 * $step}]]
-    set land [list [expr {$end + $step}] [expr {$end + 2 * $step}]]
-    foreach k $inp {
-        set x [finger pair0 $k]
-        stack $x $bottom0
-        vwire m3 $x $bottom0 $gapinp
-        via via2 $x $gapinp
-    }
-    foreach k $inn {
-        set x [finger pair0 $k]
-        stack $x $top1
-        vwire m3 $x $top1 $gapinn
-        via via2 $x $gapinn
-    }
-    hwire m2 $gapinp [finger pair0 [lindex $inp 0]] [finger pair0 [lindex $land 1]] 0.3
-    hwire m2 $gapinn [finger pair0 [lindex $inn 0]] [finger pair0 [lindex $land 1]] 0.3
-    foreach k $land {
-        set x [finger pair0 $k]
-        vwire m2 $x $gapinp $bottom1
-        via via1 $x $bottom1
-        vwire m2 $x $gapinn $top0
-        via via1 $x $top0
+# each outer bar reaches the nearest middle bar of its input through two risers,
+# INP across the lower row and INN across the upper row; they jog along the gap
+# between the rows, clear of the other input's gate contacts
+set edges [dict create \
+    M1 [list pair0 [bar pair0 bottom] pair1 [bar pair1 bottom] [expr {[get pair0 y1] + 0.8}]] \
+    M2 [list pair1 [bar pair1 top] pair0 [bar pair0 top] [expr {[get pair0 y1] + 0.2}]]]
+set rows [dict create pair0 [lindex $pairorder 0] pair1 [lindex $pairorder 1]]
+set used {}
+foreach device {M1 M2} {
+    lassign [dict get $edges $device] outer from middle to gap
+    foreach run [pairruns [dict get $rows $outer] $device] {
+        set target {}
+        foreach other [pairruns [dict get $rows $middle] $device] {
+            set distance [expr {max([lindex $other 0] - [lindex $run 1], [lindex $run 0] - [lindex $other 1], 0)}]
+            if {$target eq {} || $distance < $best} {lassign [list $other $distance] target best}
+        }
+        set risers [nearest $run $target $used]
+        set landings [nearest $target $run {}]
+        lappend used {*}$risers
+        foreach k $risers {
+            set x [finger pair0 $k]
+            stack $x $from
+            vwire m3 $x $from $gap
+            via via2 $x $gap
+        }
+        set ends [lmap k [concat $risers $landings] {finger pair0 $k}]
+        hwire m2 $gap [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.3
+        foreach k $landings {
+            set x [finger pair0 $k]
+            vwire m2 $x $gap $to
+            via via1 $x $to
+        }
     }
 }
 
@@ -469,7 +494,7 @@ hwire m2 [bar mc1 top] [finger mc2 1] $x
 
 # inputs at the bottom edge, each from its first outer bar
 
-foreach net {INP INN} v [list $bottom0 $top1] {
+foreach net {INP INN} v [list [bar pair0 bottom] [bar pair1 top]] {
     set y [finger pair0 1]
     via via1 $v $y 1 2
     vwire m2 $v $bottom $y
