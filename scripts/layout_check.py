@@ -1,0 +1,231 @@
+"""Layout checks that the kit's decks do not make.
+
+    layout_check.py cuts GDS              no via1, via2 or via3 cut stands alone
+    layout_check.py centroid GDS [GROUP]  the matched groups of the core share their centroids
+
+Exit status 0 when the check passes, 1 when it fails, 2 when it can't run.
+"""
+
+import sys
+
+import klayout.db as db
+
+# sky130 GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+CUT_LAYERS = ("via1", "via2", "via3")
+
+LONE_DISTANCE_UM = 0.5
+CENTROID_LIMIT_UM = 0.5
+
+# each matched group of the core: the kind of device, the nets that pick its
+# devices, and the two sides, each named by a net that only its devices touch
+GROUPS = {
+    "pair": {"kind": "PMOS", "gate": {"INP", "INN"}, "sides": ("INP", "INN")},
+    "sinks upper": {"kind": "NMOS", "gate": {"VBN"}, "sides": ("F1", "F2")},
+    "sinks lower": {"kind": "NMOS", "gate": {"VBN"}, "sides": ("S1", "S2"), "also": "VSS"},
+    "mirror": {"kind": "PMOS", "gate": {"MA"}, "sides": ("P1", "P2"), "also": "VDD"},
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+def read(path):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CheckError(f"cannot read {path}: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path} has {len(tops)} top cells, not one")
+    if tops[0].bbox().empty():
+        raise CheckError(f"{path} draws nothing")
+    return layout, tops[0]
+
+
+def region(layout, top, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def lone_cuts(path):
+    """Every cut with no other cut of its layer within LONE_DISTANCE_UM, edge to edge."""
+    layout, top = read(path)
+    reach = round(LONE_DISTANCE_UM / 2 / layout.dbu)
+    counts = {}
+    lone = []
+    for name in CUT_LAYERS:
+        cuts = region(layout, top, name)
+        cuts.merged_semantics = False
+        counts[name] = cuts.count()
+        for cluster in cuts.sized(reach).merged().each():
+            inside = cuts.interacting(db.Region(cluster))
+            if inside.count() == 1:
+                centre = next(inside.each()).bbox().center().to_dtype(layout.dbu)
+                lone.append((name, centre.x, centre.y))
+    return counts, lone
+
+
+def devices(path):
+    """The transistors of a GDS, each with its kind, nets and channel centroid and area."""
+    layout, top = read(path)
+    layout.flatten(top.cell_index(), -1, True)
+    pwell = layout.layer(1000, 0)
+    outside = db.Region(top.bbox()) - region(layout, top, "nwell")
+    top.shapes(pwell).insert(outside)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {name: l2n.make_polygon_layer(layout.layer(*ld), name) for name, ld in LAYERS.items()}
+    text = {name: l2n.make_text_layer(layout.layer(*ld), name + "_label") for name, ld in LABELS.items()}
+    bulk = l2n.make_polygon_layer(pwell, "pwell")
+
+    pdiff = layer["diff"] & layer["nwell"]
+    ndiff = layer["diff"] - layer["nwell"]
+    gates = {"PMOS": pdiff & layer["poly"], "NMOS": ndiff & layer["poly"]}
+    sources = {"PMOS": pdiff - layer["poly"], "NMOS": ndiff - layer["poly"]}
+    ntap = layer["tap"] & layer["nwell"]
+    ptap = layer["tap"] - layer["nwell"]
+    for kind, well in (("PMOS", layer["nwell"]), ("NMOS", bulk)):
+        l2n.register(gates[kind], kind.lower() + "_gate")
+        l2n.register(sources[kind], kind.lower() + "_sd")
+        extractor = db.DeviceExtractorMOS4Transistor(kind)
+        l2n.extract_devices(extractor, {"SD": sources[kind], "G": gates[kind], "P": layer["poly"], "W": well})
+    l2n.register(ntap, "ntap")
+    l2n.register(ptap, "ptap")
+
+    stack = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
+    for name in LAYERS:
+        if name not in ("diff", "tap"):
+            l2n.connect(layer[name])
+    for below, above in zip(stack, stack[1:]):
+        l2n.connect(layer[below], layer[above])
+    for piece in (layer["poly"], sources["PMOS"], sources["NMOS"], ntap, ptap):
+        l2n.connect(piece, layer["licon"])
+    l2n.connect(layer["licon"], layer["li"])
+    l2n.connect(ntap, layer["nwell"])
+    l2n.connect(ptap, bulk)
+    for name, labels in text.items():
+        l2n.connect(layer[name], labels)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"no circuit extracted from {path}")
+    found = []
+    for device in circuit.each_device():
+        kind = device.device_class().name
+        nets = {}
+        for terminal in ("S", "G", "D"):
+            net = device.net_for_terminal(terminal)
+            nets[terminal] = net.name if net is not None and net.name else f"${net.cluster_id if net else 0}"
+        channel = db.Region()
+        for shapes in l2n.shapes_of_terminal(device.terminal_ref("G")).values():
+            channel += shapes
+        area = channel.area()
+        if area == 0:
+            continue
+        moment_x = moment_y = 0.0
+        for polygon in channel.each_merged():
+            piece = polygon.area()
+            centre = polygon.bbox().center()
+            moment_x += piece * centre.x
+            moment_y += piece * centre.y
+        found.append({
+            "kind": kind,
+            "gate": nets["G"],
+            "diffusion": {nets["S"], nets["D"]},
+            "x": moment_x / area * layout.dbu,
+            "y": moment_y / area * layout.dbu,
+            "area": area * layout.dbu ** 2,
+        })
+    return found
+
+
+def centroid(members):
+    area = sum(member["area"] for member in members)
+    x = sum(member["x"] * member["area"] for member in members) / area
+    y = sum(member["y"] * member["area"] for member in members) / area
+    return x, y, area
+
+
+def side_of(device, group):
+    if device["kind"] != group["kind"] or device["gate"] not in group["gate"]:
+        return None
+    for side in group["sides"]:
+        if device["gate"] == side:
+            return side
+        if side in device["diffusion"]:
+            if "also" not in group or group["also"] in device["diffusion"]:
+                return side
+    return None
+
+
+def compare(found, names):
+    """For each group, the two sides' centroids and the distance between them."""
+    results = []
+    for name in names:
+        group = GROUPS[name]
+        members = {side: [] for side in group["sides"]}
+        for device in found:
+            side = side_of(device, group)
+            if side is not None:
+                members[side].append(device)
+        for side, chosen in members.items():
+            if not chosen:
+                raise CheckError(f"{name}: no device found on {side}")
+        (ax, ay, aa), (bx, by, ba) = (centroid(members[side]) for side in group["sides"])
+        results.append((name, group["sides"], (ax, ay, aa), (bx, by, ba), ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5))
+    return results
+
+
+def main(argv):
+    if len(argv) < 3 or argv[1] not in ("cuts", "centroid"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    command, path = argv[1], argv[2]
+    try:
+        if command == "cuts":
+            counts, lone = lone_cuts(path)
+            for name in CUT_LAYERS:
+                print(f"{name} cuts = {counts[name]}")
+            print(f"lone cuts = {len(lone)}")
+            for name, x, y in lone[:20]:
+                print(f"lone {name} at ({x:.3f}, {y:.3f})")
+            return 1 if lone else 0
+        names = argv[3:] or list(GROUPS)
+        unknown = [name for name in names if name not in GROUPS]
+        if unknown:
+            raise CheckError(f"unknown group {unknown[0]}; groups are {', '.join(GROUPS)}")
+        failed = False
+        for name, sides, first, second, distance in compare(devices(path), names):
+            print(f"{name}: {sides[0]} ({first[0]:.3f}, {first[1]:.3f}) {first[2]:.1f} um2, "
+                  f"{sides[1]} ({second[0]:.3f}, {second[1]:.3f}) {second[2]:.1f} um2, apart {distance:.3f} um")
+            failed |= distance > CENTROID_LIMIT_UM
+        return 1 if failed else 0
+    except CheckError as error:
+        print(f"layout_check: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

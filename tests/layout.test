@@ -1,0 +1,130 @@
+namespace eval layout::test {
+    variable python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    variable check [file join $::root scripts layout_check.py]
+    variable work [file join $::root build tests layout]
+    variable cases [file join $work cases]
+}
+
+# the exit status and everything printed by one run of the check
+proc layout::test::run {args} {
+    variable python
+    variable check
+    set status [catch {exec $python $check {*}$args 2>@1} output options]
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    lassign [dict get $options -errorcode] kind pid code
+    if {$kind ne "CHILDSTATUS"} {
+        error "layout_check did not run: $output"
+    }
+    return [list $code $output]
+}
+
+proc layout::test::apart {output group} {
+    if {![regexp -line "^$group: .* apart (\\S+) um$" $output -> distance]} {
+        error "no distance for $group in: $output"
+    }
+    return $distance
+}
+
+proc layout::test::cases {} {
+    variable python
+    variable cases
+    file delete -force $cases
+    exec $python [file join $::tests_dir cases layout_cases.py] $cases
+}
+
+# draws the core from a copy of the script, with a patch applied if one is given
+proc layout::test::draw {name {patch {}}} {
+    variable work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir [file join $folder layout] [file join $folder build layout]
+    file copy [file join $::root layout fw_input_stage.tcl] [file join $folder layout]
+    if {$patch ne {}} {
+        exec patch -s -p1 -d $folder -i [file join $::tests_dir faults $patch]
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' layout/fw_input_stage.tcl" \
+        </dev/null >/dev/null 2>@1
+    set gds [file join $folder build layout fw_input_stage.gds]
+    if {![file exists $gds]} {
+        error "magic wrote no layout for $name"
+    }
+    return $gds
+}
+
+layout::test::cases
+
+# known answers
+
+test centroid_known_distance {INP and INN 3 um apart read 3 um in either order} -body {
+    set one [layout::test::run centroid [file join $layout::test::cases pair_apart.gds] pair]
+    set two [layout::test::run centroid [file join $layout::test::cases pair_apart_swapped.gds] pair]
+    list [lindex $one 0] [layout::test::apart [lindex $one 1] pair] \
+        [lindex $two 0] [layout::test::apart [lindex $two 1] pair]
+} -result {1 3.000 1 3.000}
+
+test centroid_weighted_by_area {a wider unit pulls its side's centroid} -body {
+    lassign [layout::test::run centroid [file join $layout::test::cases pair_weighted.gds] pair] code output
+    list $code [regexp {INP \(4\.000, 1\.667\) 3\.0 um2} $output] [layout::test::apart $output pair]
+} -result {1 1 1.202}
+
+test centroid_common_passes {ABBA puts both centroids at one point} -body {
+    lassign [layout::test::run centroid [file join $layout::test::cases pair_common.gds] pair] code output
+    list $code [layout::test::apart $output pair]
+} -result {0 0.000}
+
+test centroid_missing_group_fails {a group with no device cannot pass} -body {
+    lindex [layout::test::run centroid [file join $layout::test::cases pair_common.gds] mirror] 0
+} -result 2
+
+test cuts_paired_pass {cuts 0.17 and 0.45 um apart are not alone} -body {
+    lassign [layout::test::run cuts [file join $layout::test::cases cuts_paired.gds]] code output
+    list $code [regexp -line {^lone cuts = 0$} $output]
+} -result {0 1}
+
+test cuts_lone_fails {one via1 cut alone is found where it lies} -body {
+    lassign [layout::test::run cuts [file join $layout::test::cases cuts_lone.gds]] code output
+    list $code [regexp -line {^lone cuts = 1$} $output] \
+        [regexp -line {^lone via1 at \(5\.075, 5\.075\)$} $output]
+} -result {1 1 1}
+
+test cuts_far_fail {two via2 cuts 0.55 um apart are both alone} -body {
+    lassign [layout::test::run cuts [file join $layout::test::cases cuts_far.gds]] code output
+    list $code [regexp -line {^lone cuts = 2$} $output]
+} -result {1 1}
+
+# unreadable input
+
+test missing_gds_fails {a missing GDS cannot pass either check} -body {
+    set missing [file join $layout::test::work no_such.gds]
+    list [lindex [layout::test::run cuts $missing] 0] [lindex [layout::test::run centroid $missing] 0]
+} -result {2 2}
+
+test garbled_gds_fails {a garbled GDS cannot pass either check} -body {
+    set garbled [file join $layout::test::work garbled.gds]
+    set channel [open $garbled w]
+    puts $channel "not a stream file"
+    close $channel
+    list [lindex [layout::test::run cuts $garbled] 0] [lindex [layout::test::run centroid $garbled] 0]
+} -result {2 2}
+
+# the drawn core
+
+test core_passes {the core has no lone cut and every group shares its centroid} -body {
+    set gds [layout::test::draw core]
+    lassign [layout::test::run cuts $gds] cuts_code cuts_output
+    lassign [layout::test::run centroid $gds] centroid_code centroid_output
+    puts $cuts_output
+    puts $centroid_output
+    list $cuts_code $centroid_code
+} -result {0 0}
+
+test core_order_swapped_fails {the planted patch M1 M1 M2 M2 fails the centroid check} -body {
+    set gds [layout::test::draw order_swapped pair_order_swapped.patch]
+    lassign [layout::test::run centroid $gds] code output
+    puts $output
+    list $code [expr {[layout::test::apart $output pair] > 0.5}] \
+        [expr {[layout::test::apart $output "sinks upper"] <= 0.5}]
+} -result {1 1 1}
