@@ -462,8 +462,9 @@ foreach name {mt mm mm mm mpc2 mpc1} share {0.5 0.2 0.5 0.8 0.5 0.5} {
     set x [expr {[get $name x0] + $share * ([get $name x1] - [get $name x0])}]
     rect m1 [expr {$x - 0.25}] [get $name y1] [expr {$x + 0.25}] [expr {$top - 0.6}]
 }
-pin VSS m1 $left $bottom [expr {$left + 4}] [expr {$bottom + 1.2}]
-pin VDD m1 $left [expr {$top - 1.2}] [expr {$left + 4}] $top
+set x [expr {($sinkleft + $sinkright) / 2}]
+pin VSS m1 [expr {$x - 2}] $bottom [expr {$x + 2}] [expr {$bottom + 1.2}]
+pin VDD m1 [expr {$x - 2}] [expr {$top - 1.2}] [expr {$x + 2}] $top
 
 # bias risers to the top edge, VBN clear of the pair
 
