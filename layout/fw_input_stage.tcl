@@ -145,7 +145,7 @@ proc straps {name nets tracks {width 0.8}} {
 }
 
 # columns of a row of units, each unit beginning and ending on the row's source
-proc unitnets {source units dummy} {
+proc unitnets {source units} {
     set nets [list $source]
     foreach unit $units {lappend nets {*}[lrange $unit 0 end-1]}
     lappend nets $source $source
@@ -218,7 +218,7 @@ foreach order $pairorder r {0 1} {
     dict for {net height} $tracks(pair$r) {
         hwire m2 $height [column pair$r 0] [column pair$r $pairnf] 1.0
     }
-    straps pair$r [unitnets TAIL $units TAIL] $tracks(pair$r) 1.0
+    straps pair$r [unitnets TAIL $units] $tracks(pair$r) 1.0
     rect m2 [get pair$r x0] [expr {$cy - 0.5}] [get pair$r x1] [expr {$cy + 0.5}]
     foreach x [list [get pair$r x0] [get pair$r x1]] {via via1 $x $cy 1 2}
 
@@ -288,12 +288,12 @@ dict for {net fingers} $rungs {
 select top cell
 lassign [lmap value [box values] {magic::i2u $value}] pairleft pairbottom
 
-# the pair's own u along its rows becomes y, and its v across the rows becomes x
+# the pair's rows run along x in its own cell and along y in the core
 load fw_input_stage
 box values ${pairbottom}um ${pairleft}um ${pairbottom}um ${pairleft}um
 getcell $pair 90v
-set pairwidth [expr {[get pair1 y1]}]
-set pairlength [expr {[get pair0 x1]}]
+set pairwidth [get pair1 y1]
+set pairlength [get pair0 x1]
 
 # folding sinks
 # units VSS S F S VSS (two stacks sharing F), two units a row, six rows in a
@@ -311,7 +311,7 @@ foreach order $sinkorder r {0 1 2 3 4 5} {
         lassign [dict get $sinknets $unit] s f
         lappend units [list VSS $s $f $s VSS]
     }
-    set nets [unitnets VSS $units VSS]
+    set nets [unitnets VSS $units]
 
     # the left unit's drain at the bottom, the right unit's drain on top
     set centre [expr {$y + 10.475}]
@@ -383,11 +383,11 @@ foreach unit $mirrororder {
     set drain [dict get $mirrornets $unit]
     lappend units [list VDD $drain VDD]
 }
-set nets [unitnets VDD $units VDD]
+set nets [unitnets VDD $units]
 straps mm $nets [dict create P1 $p1 P2 $p2]
 ground mm {0 1 3 5 7 9 10}
 
-set nets [unitnets VDD [lrepeat 6 {VDD TAIL VDD}] VDD]
+set nets [unitnets VDD [lrepeat 6 {VDD TAIL VDD}]]
 set tail [list [expr {$pmosbottom + 3}] [expr {$pmosbottom + 8}]]
 foreach height $tail {
     straps mt $nets [dict create TAIL $height]
@@ -525,5 +525,4 @@ foreach {net x y} [list \
 }
 
 gds write build/layout/fw_input_stage.gds
-for {set i 1} {$i <= [feedback count]} {incr i} {feedback find $i; puts "FEEDBACK [box values] [feedback why]"}
 quit -noprompt
