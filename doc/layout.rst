@@ -183,7 +183,91 @@ centroid check reads.
 Floorplan
 ---------
 
-The floorplan of the four leaves is given below.
+Until the whole IP is assembled, the leaves meet only in the SPICE levels
+above them, and every wire between two leaves is a capacitor to VSS in
+spice/fw_amplifier.spice or spice/fw_tia.spice, at 0.1 fF per um of its
+length in the floorplan below. The core is drawn; the sizes of the other
+three leaves are estimates from their largest parts.
+
+.. code-block:: text
+
+          +-------------------+
+          |      fw_bias      |
+   +------+-------------------+-------+-------------------+
+   |                                  |                   |
+   |          fw_input_stage          |  fw_output_stage  |
+   |       (257 by 156 um)            |  GP, GN at left   |
+   |  INP  INN                        |  AMP_OUT at bottom|
+   +--+----+--------------------------+---------+---------+
+   |          fw_feedback             |         |
+   |  IN at top, RANGE at left        | <-- AMP_OUT
+   +----------------------------------+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Basis
+   * - fw_input_stage
+     - 257 by 156
+     - drawn
+   * - fw_feedback
+     - about 260 by 110
+     - CF_LO's 3 x 3 units of 28.8 um, CF_HI's 2 x 2 units of 24.9 um, a
+       serpentine of 22 strips about 200 um long, the switches and the RANGE
+       input
+   * - fw_output_stage
+     - about 170 by 70
+     - the Miller capacitors' 2 x 4 units of 29.9 um and the output devices
+   * - fw_bias
+     - about 120 by 50
+     - the beta multiplier and its branches
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Length (um)
+     - Load (fF)
+   * - AMP_OUT
+     - fw_output_stage, down the core's right edge and along its bottom to the
+       force switches of fw_feedback
+     - 250
+     - 25
+   * - VABP, VABN
+     - fw_bias to the core's top edge and on to fw_output_stage
+     - 150
+     - 15 each
+   * - VBP, VBPC, VBNC, VBN
+     - fw_bias to the core's top edge
+     - 40
+     - 4 each
+   * - GP, GN
+     - the core's right edge to fw_output_stage
+     - 20
+     - 2 each
+   * - VCM
+     - the pin to INP and to the T-switch midpoints of fw_feedback
+     - 150
+     - 15
+   * - IN
+     - the pin and fw_feedback's top edge to INN
+     - 40
+     - 4
+   * - OUT
+     - the sense switches to the pin
+     - 50
+     - 5
+   * - RANGE
+     - the pin to the RANGE input of fw_feedback
+     - 20
+     - 2
+
+The loop testbench instantiates fw_amplifier and fw_feedback apart, so it
+carries the loads of fw_amplifier but not the 4 fF on IN and 5 fF on OUT,
+beside its 100 pF source and 10 pF load.
 
 Checks
 ------

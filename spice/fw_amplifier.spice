@@ -3,15 +3,14 @@ xbias VDD VSS VBP VBPC VBNC VBN VABP VABN fw_bias
 xin VDD VSS INP INN VBP VBPC VBNC VBN VABP VABN GP GN fw_input_stage
 xout VDD VSS VABP VABN GP GN AMP_OUT fw_output_stage
 
-* wire loads between the leaves, 0.1 fF/um of the lengths in the floorplan
+* wire loads between the leaves, 0.1 fF/um of their lengths in the floorplan
 cvbp VBP VSS 4f
 cvbpc VBPC VSS 4f
 cvbnc VBNC VSS 4f
 cvbn VBN VSS 4f
-cvabp VABP VSS 24f
-cvabn VABN VSS 24f
-cgp GP VSS 3f
-cgn GN VSS 3f
-* amp_out runs past the core to the force switches of fw_feedback
-camp_out AMP_OUT VSS 35f
+cvabp VABP VSS 15f
+cvabn VABN VSS 15f
+cgp GP VSS 2f
+cgn GN VSS 2f
+camp_out AMP_OUT VSS 25f
 .ends fw_amplifier
