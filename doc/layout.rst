@@ -128,6 +128,41 @@ TAIL).
 
 The extracted netlist holds 3.39 pF of wiring in all.
 
+Against the first drawing of the core, which had single via cuts, dummies as
+separate devices in their own rings and 30% of its area outside any ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First core
+     - This core
+   * - area (um2)
+     - 45,047
+     - 40,072
+   * - INP, INN (fF)
+     - 385.7, 380.9
+     - 349.2, 351.8
+   * - INP to INN (fF)
+     - 25
+     - 6.5
+   * - F1, F2 (fF)
+     - 416, 422
+     - 462.5, 459.6
+   * - GP, GN (fF)
+     - 19.0, 5.4
+     - 3.20, 3.16
+   * - wiring in all (pF)
+     - 3.5
+     - 3.39
+   * - lone via1 and via2 cuts
+     - 386 of 482, and 41 of 41
+     - none of 512, and none of 208
+
+Input noise at 30 Hz with the extracted core moved from 77.7, 79.6 and
+78.8 nV/rtHz to 77.7, 79.55 and 78.79 nV/rtHz at tt, ss_cold and ff_hot
+(`signoff run signoff/core.toml`).
+
 Ports
 -----
 
