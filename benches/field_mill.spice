@@ -15,6 +15,10 @@ fw_tia field-mill square wave, full scale unless field_kvm is set
 .csparam delay={delay}
 .csparam plot_data={plot_data}
 
+* one strip of RF_HI and RF_LO in fw_feedback (tests/feedback.test holds the two alike)
+.param strip_width=0.35
+.param strip_length=200.05
+
 vdd vdd 0 {vdd}
 vcm vcm_source 0 0.5
 rcm vcm_source vcm 1k
@@ -30,6 +34,39 @@ xtia vdd 0 in vcm range out fw_tia
 cload out 0 10p
 rload out 0 1meg
 
+* Replicas of RF_HI (20 strips) and RF_LO (2 strips) at the same corner, driven from
+* the voltages across the real resistors, carry each resistor's own current. The
+* drawn leaf keeps no device names, so the resistors themselves can't be probed.
+bhi_in replica_hi_in 0 v=v(in)
+vhi_sense replica_hi_in replica_hi_0 0
+xreplica_hi1 replica_hi_0 replica_hi_1 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi2 replica_hi_1 replica_hi_2 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi3 replica_hi_2 replica_hi_3 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi4 replica_hi_3 replica_hi_4 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi5 replica_hi_4 replica_hi_5 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi6 replica_hi_5 replica_hi_6 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi7 replica_hi_6 replica_hi_7 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi8 replica_hi_7 replica_hi_8 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi9 replica_hi_8 replica_hi_9 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi10 replica_hi_9 replica_hi_10 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi11 replica_hi_10 replica_hi_11 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi12 replica_hi_11 replica_hi_12 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi13 replica_hi_12 replica_hi_13 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi14 replica_hi_13 replica_hi_14 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi15 replica_hi_14 replica_hi_15 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi16 replica_hi_15 replica_hi_16 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi17 replica_hi_16 replica_hi_17 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi18 replica_hi_17 replica_hi_18 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi19 replica_hi_18 replica_hi_19 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_hi20 replica_hi_19 replica_hi_node 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+bhi_node replica_hi_node 0 v=v(xtia.xfb.nh)
+
+blo_in replica_lo_in 0 v=v(in)
+vlo_sense replica_lo_in replica_lo_0 0
+xreplica_lo1 replica_lo_0 replica_lo_1 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+xreplica_lo2 replica_lo_1 replica_lo_node 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
+blo_node replica_lo_node 0 v=v(xtia.xfb.nl)
+
 .control
 * the first period settles the range change, the second is measured
 let last_start = delay + period
@@ -39,18 +76,20 @@ let bottom_end = last_start + period/2
 let top_start = last_start + 3*period/4
 let top_end = last_end
 
-save v(out) v(in) v(xtia.xfb.nh) v(xtia.xfb.nl) @r.xtia.xfb.xrhi.rbody[i] @r.xtia.xfb.xrlo.rbody[i]
-tran 10u $&last_end 0 20u
+* A 20 us step leaves a numerical undershoot of 0.34 mV after a low-range edge,
+* so the step is held to 2 us wherever the peak is read.
+save v(out) v(in) v(xtia.xfb.nh) v(xtia.xfb.nl) i(vhi_sense) i(vlo_sense)
+tran 2u $&last_end 0 2u
 
 if high_range > 0.5
   let rnom = 4e6
   let resistor_mv = (v(in) - v(xtia.xfb.nh))*1e3
-  let resistor_na = @r.xtia.xfb.xrhi.rbody[i]*1e9
+  let resistor_na = i(vhi_sense)*1e9
   let sense_mv = (v(xtia.xfb.nh) - v(out))*1e3
 else
   let rnom = 400e3
   let resistor_mv = (v(in) - v(xtia.xfb.nl))*1e3
-  let resistor_na = @r.xtia.xfb.xrlo.rbody[i]*1e9
+  let resistor_na = i(vlo_sense)*1e9
   let sense_mv = (v(xtia.xfb.nl) - v(out))*1e3
 end
 let out_mv = v(out)*1e3

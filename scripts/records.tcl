@@ -174,12 +174,17 @@ set linearity_fields {
           model {10 30 40 60 70 80 90 110 120 130 140 160 170 180 190}}
 }
 
-# RANGE held through 1 kohm, at mid-supply through 10 kohm, and left
-# floating behind 1 Gohm of pad leakage to VSS, to mid-supply or to VDD
+# RANGE held from power-up at mid-supply through 10 kohm, and left floating
+# behind 1 Gohm of pad leakage to VSS, to mid-supply or to VDD; the staircase
+# sweep covers a pin driven through 1 kohm
 set range_states {
-    driven     {range_level 0,1 range_ohm 1k}
     mid_supply {range_level 0.5 range_ohm 10k}
     floating   {range_level 0,0.5,1 range_ohm 1G}
+}
+set range_pin_summary {
+    supply_v rising_threshold_v falling_threshold_v hysteresis_mv rising_step_v falling_step_v
+    extra_ramp_crossings pin_high_na worst_supply_extra_ua worst_out_pp_mv
+    worst_transimpedance_error_pct unclean_steps
 }
 
 set characterisation {
@@ -272,8 +277,154 @@ proc linearity_table {} {
     return [list {*}$results {} {*}$table]
 }
 
+# The figures of every "range_pin KIND: name=value ..." line of a run's log,
+# one dict a line.
+proc range_pin_rows {text kind} {
+    set prefix "range_pin $kind: "
+    set rows {}
+    foreach line [split $text \n] {
+        if {![string match "$prefix*" $line]} {
+            continue
+        }
+        set row {}
+        foreach pair [split [string trim [string range $line [string length $prefix] end]]] {
+            if {![regexp {^(\w+)=(\S+)$} $pair -> name value] || ![number $value]} {
+                error "not a figure: $pair"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "no range_pin $kind lines"
+    }
+    return $rows
+}
+
+# the last value printed as "name = value" for each of names
+proc printed_figures {text names} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value] && $name in $names} {
+            dict set result $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "no $name printed"
+        }
+        if {![number [dict get $result $name]]} {
+            error "not a number: $name = [dict get $result $name]"
+        }
+    }
+    return $result
+}
+
+# the range that the switch gates select: 1 high, 0 low, 0.5 neither
+proc range_name {selected} {
+    if {![number $selected]} {
+        error "not a selection: $selected"
+    }
+    switch -- [expr {$selected*2}] {
+        2.0 - 2 {return high}
+        0.0 - 0 {return low}
+        1.0 - 1 {return none}
+    }
+    error "not a selection: $selected"
+}
+
+# One signoff sim of the range_pin testbench, at most two simulations at a
+# time. Gives the log of every run it made.
+proc range_pin_runs {corner tag options} {
+    set out [file join build records range-pin range_pin.$corner.$tag]
+    file delete -force $out
+    set command [list signoff sim build/records/records.toml range_pin --corner $corner \
+        --samples 0 -j 2 --out $out {*}$options]
+    set failed [catch {exec {*}$command 2>@1} output]
+    set log [open $out.log w]
+    puts $log $output
+    close $log
+    if {$failed || [string match "*ngspice:*" $output] || [string match "*found nothing*" $output]} {
+        fail "range_pin at $corner ($tag) did not run (log: $out.log)"
+    }
+    set texts {}
+    foreach path [lsort [glob -nocomplain -directory [file join $out spec range_pin] */run.log]] {
+        set channel [open $path]
+        lappend texts [read $channel]
+        close $channel
+    }
+    if {[llength $texts] == 0} {
+        fail "range_pin at $corner ($tag) left no run log under $out"
+    }
+    return $texts
+}
+
+proc range_pin_table {} {
+    global range_states range_pin_summary
+    set table {}
+    foreach corner {tt ss_cold ff_hot} {
+        set text [lindex [range_pin_runs $corner sweep {--at sweep=1}] 0]
+        if {[catch {
+            set steps [range_pin_rows $text step]
+            set summary [printed_figures $text $range_pin_summary]
+        } message]} {
+            fail "range_pin sweep at $corner: $message"
+        }
+        set vdd [dict get $summary supply_v]
+        set baseline [dict get [lindex $steps 0] supply_ua]
+
+        lappend table "$corner, [format %.2f $vdd] V: RANGE swept in steps of 25 mV through 1 kohm, then ramped over 40 ms each way"
+        lappend table [format "  rising threshold %.3f V (%.2f VDD), falling %.3f V (%.2f VDD), hysteresis %.0f mV" \
+            [dict get $summary rising_threshold_v] [expr {[dict get $summary rising_threshold_v]/$vdd}] \
+            [dict get $summary falling_threshold_v] [expr {[dict get $summary falling_threshold_v]/$vdd}] \
+            [dict get $summary hysteresis_mv]]
+        lappend table [format "  staircase selects high from %.3f V up and low from %.3f V down; %d unclean steps; %d extra crossings on the ramp" \
+            [dict get $summary rising_step_v] [dict get $summary falling_step_v] \
+            [expr {round([dict get $summary unclean_steps])}] [expr {round([dict get $summary extra_ramp_crossings])}]]
+        lappend table [format "  pin current with RANGE high %.1f nA; idle supply %.2f uA, at most %.3f uA more; OUT at most %.4f mV peak-to-peak; transimpedance within %.4f %% of its own resistor" \
+            [dict get $summary pin_high_na] $baseline [dict get $summary worst_supply_extra_ua] \
+            [dict get $summary worst_out_pp_mv] [dict get $summary worst_transimpedance_error_pct]]
+        lappend table [format "  %-4s %8s %-5s %10s %10s %9s %9s %10s %8s" \
+            way held_v range z_mohm error_pct supply_ua extra_ua out_pp_mv pin_na]
+        foreach step $steps {
+            if {[catch {range_name [dict get $step selected]} range]} {
+                fail "range_pin sweep at $corner: $range"
+            }
+            lappend table [format "  %-4s %8.4f %-5s %10.5f %10.4f %9.3f %9.3f %10.4f %8.2f" \
+                [expr {[dict get $step direction] > 0 ? "up" : "down"}] [dict get $step held_v] $range \
+                [dict get $step transimpedance_mohm] [dict get $step transimpedance_error_pct] \
+                [dict get $step supply_ua] [dict get $step supply_extra_ua] [dict get $step out_pp_mv] \
+                [dict get $step pin_na]]
+        }
+
+        lappend table "  held from power-up:"
+        lappend table [format "  %-10s %7s %10s %8s %-5s %10s %10s %9s %9s %8s" \
+            state level source held_v range z_mohm error_pct supply_ua extra_ua pin_na]
+        foreach {state settings} $range_states {
+            set options [list --at sweep=0]
+            dict for {name values} $settings {
+                lappend options --at $name=$values
+            }
+            foreach text [range_pin_runs $corner $state $options] {
+                if {[catch {
+                    set held [lindex [range_pin_rows $text held] 0]
+                    set range [range_name [dict get $held selected]]
+                } message]} {
+                    fail "range_pin $state at $corner: $message"
+                }
+                lappend table [format "  %-10s %7.2f %10.3g %8.4f %-5s %10.5f %10.4f %9.3f %9.3f %8.2f" \
+                    $state [dict get $held source_level] [dict get $held source_ohm] [dict get $held held_v] $range \
+                    [dict get $held transimpedance_mohm] [dict get $held transimpedance_error_pct] \
+                    [dict get $held supply_ua] [expr {[dict get $held supply_ua] - $baseline}] [dict get $held pin_na]]
+            }
+        }
+        lappend table ""
+    }
+    return $table
+}
+
 proc main {record} {
-    global crossings range_states
+    global crossings
     if {[auto_execok signoff] eq ""} {
         fail "signoff is not installed"
     }
@@ -306,15 +457,7 @@ proc main {record} {
             lappend results {*}[simulate range-change range_change tt {--samples 0 --at to_high_range=0,1}]
         }
         range-pin {
-            foreach corner {tt ff_hot ss_cold} {
-                foreach {state settings} $range_states {
-                    set options [list --samples 0]
-                    dict for {name values} $settings {
-                        lappend options --at $name=$values
-                    }
-                    lappend results {*}[simulate range-pin range_pin $corner $options .$state]
-                }
-            }
+            set results [range_pin_table]
         }
     }
 

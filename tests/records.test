@@ -152,3 +152,50 @@ test model_error_bad_input_fails {a garbled or non-positive input fails} -body {
         [catch {model_error 0 4e6 0.15} message] $message \
         [catch {model_error 10 -4e6 0.15} message] $message
 } -result {1 {not a number: nan} 1 {field and resistance must be positive} 1 {field and resistance must be positive}}
+
+# range-pin record
+
+set range_pin_log {range_pin step: direction=1 held_v=1.09986 selected=0 transimpedance_mohm=0.399953 transimpedance_error_pct=-0.0125425 supply_ua=42.3520 supply_extra_ua=0.36833 out_pp_mv=0 pin_na=140.546
+held_v              =  1.124860e+00
+range_pin step: direction=-1 held_v=1.12486 selected=1 transimpedance_mohm=3.99958 transimpedance_error_pct=-0.0107081 supply_ua=42.0033 supply_extra_ua=0.01961 out_pp_mv=0.0048 pin_na=140.618
+rising_threshold_v  =  1.113736e+00
+rising_threshold_v = 1.11374
+hysteresis_mv = 402.255
+unclean_steps = 0}
+
+test range_pin_rows_known {every step line gives its figures, other lines are skipped} -body {
+    set rows [range_pin_rows $range_pin_log step]
+    list [llength $rows] [dict get [lindex $rows 0] held_v] [dict get [lindex $rows 1] direction] \
+        [dict get [lindex $rows 1] transimpedance_mohm] [dict get [lindex $rows 0] supply_extra_ua]
+} -result {2 1.09986 -1 3.99958 0.36833}
+
+test range_pin_rows_other_kind_fails {a log without lines of the kind asked for fails} -body {
+    range_pin_rows $range_pin_log held
+} -returnCodes error -result {no range_pin held lines}
+
+test range_pin_rows_garbled_fails {a figure that is not a number fails} -body {
+    list [catch {range_pin_rows "range_pin step: held_v=1.1 selected=nan" step} message] $message \
+        [catch {range_pin_rows "range_pin step: held_v=1.1 selected" step} message] $message
+} -result {1 {not a figure: selected=nan} 1 {not a figure: selected}}
+
+test printed_figures_last_wins {the last printing of a name is taken} -body {
+    set figures [printed_figures $range_pin_log {rising_threshold_v hysteresis_mv unclean_steps}]
+    list [dict get $figures rising_threshold_v] [dict get $figures hysteresis_mv] [dict get $figures unclean_steps]
+} -result {1.11374 402.255 0}
+
+test printed_figures_missing_fails {a name that was never printed fails} -body {
+    printed_figures $range_pin_log {hysteresis_mv falling_threshold_v}
+} -returnCodes error -result {no falling_threshold_v printed}
+
+test printed_figures_garbled_fails {a printed value that is not a number fails} -body {
+    printed_figures "hysteresis_mv = 40x2" hysteresis_mv
+} -returnCodes error -result {not a number: hysteresis_mv = 40x2}
+
+test range_name_known {the three selections and their names} -body {
+    list [range_name 1] [range_name 0] [range_name 0.5] [range_name 1.0]
+} -result {high low none high}
+
+test range_name_other_fails {a selection other than 0, 0.5 or 1 fails} -body {
+    list [catch {range_name 2} message] $message [catch {range_name -1} message] $message \
+        [catch {range_name high} message] $message
+} -result {1 {not a selection: 2} 1 {not a selection: -1} 1 {not a selection: high}}
