@@ -166,6 +166,11 @@ set crossings {
     ff_hot_passives_high     {process ff vdd 1.62 temp 85 res high cap high}
 }
 
+# where the pull-down of RANGE is strongest, a corner outside the crossings
+set pin_corners {
+    ff_cold_high_supply      {process ff vdd 1.98 temp -40}
+}
+
 # linearity points, kV/m, a range each, and the model's fields between them
 set linearity_fields {
     high {high_range 1 fields {0.5 2 5 10 15 20}
@@ -200,7 +205,7 @@ proc write_config {} {
     puts $channel "# written by scripts/records.tcl"
     puts $channel "include = \"signoff/foul_weather.toml\""
     puts $channel "name = \"records\""
-    foreach {name settings} $::crossings {
+    foreach {name settings} [concat $::crossings $::pin_corners] {
         puts $channel "\n\[\[corner\]\]\nname = \"$name\""
         dict for {key value} $settings {
             if {[string is double -strict $value]} {
@@ -419,6 +424,18 @@ proc range_pin_table {} {
             }
         }
         lappend table ""
+    }
+
+    foreach corner [dict keys $::pin_corners] {
+        set text [lindex [range_pin_runs $corner driven_high {--at sweep=0 --at range_level=1 --at range_ohm=1k}] 0]
+        if {[catch {
+            set held [lindex [range_pin_rows $text held] 0]
+            set range [range_name [dict get $held selected]]
+        } message]} {
+            fail "range_pin driven high at $corner: $message"
+        }
+        lappend table [format "%s: RANGE driven high through 1 kohm selects the %s range, pin current %.1f nA" \
+            $corner $range [dict get $held pin_na]]
     }
     return $table
 }
