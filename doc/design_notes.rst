@@ -265,3 +265,155 @@ The overload testbench first clamped IN with diode_pw2nd_05v5 and
 diode_pd2nw_05v5, which gave implausible currents here and drove the output to
 the rail. It uses a gate-grounded nfet_01v8 and a pfet_01v8 with its gate at
 VDD (10/0.5 um) instead.
+
+RANGE held near its threshold made the loop oscillate
+-----------------------------------------------------
+
+A run of the whole circuit with RANGE held at fixed voltages showed the output
+relaxing between 0.05 and 1.16 V at 3.4 kHz with RANGE at 1.22 V at tt, at
+10.9 kHz with 1.525 V at ff_hot, and sitting in neither range at 1.5 V at
+ff_hot with 139 uA of supply current against 58. While the input inverter was
+linear, the switch gates carried the output swing back into it. RANGE now
+enters a CMOS Schmitt trigger followed by two inverters that drive the switch
+gates from the rails, and `make range-pin` sweeps the pin in 25 mV steps both
+ways at three corners.
+
+The Schmitt trigger's crowbar current was too high
+--------------------------------------------------
+
+With single 0.42/18 um devices in its stacks the Schmitt trigger drew 1.1 uA
+at ff_hot and 1.5 uA at ff, 1.98 V, -40 C while the pin sat between its
+thresholds. Each long device is now two in series, which gives 0.52 uA at
+ff_hot.
+
+Long NMOS fail the model's check at ss_cold
+-------------------------------------------
+
+An nfet_01v8 of W = 0.42 um and L of 19 um or more stops at ss_cold with
+"Pclm is not positive", and the model set ends at L = 20.2 um, so no long
+device can be longer than 17 um. Long channels in the RANGE input are strings
+of 17 um devices.
+
+The RANGE pull-down sank 2 uA from the pin
+------------------------------------------
+
+Two 0.42/15 um devices in series with their gates at VDD sank 1.6 to 2.3 uA
+from a pin held high, which the driver of RANGE pays. 24 devices of 0.42/17 um
+(408 um) met 0.2 uA at the three corners but sank 0.279 uA at ff, 1.98 V,
+-40 C, where the string is strongest. The string is now 40 devices (680 um).
+
+Strip head resistance
+---------------------
+
+RF_HI is 20 series strips of res_high_po, each with the model's head
+resistance. A tt DC run gave each strip 963.3 ohm plus 994.94 ohm per um of
+length, so each strip is 200.05 um long for 4.000 Mohm from the 20. RF_LO is
+two of the same strips. The MIM units are 24.85 um (CF_HI, 2 x 2) and
+28.715 um (CF_LO, 3 x 3), a little under the square root of a quarter and a
+ninth of the old area, because the model adds its edge capacitance to each
+unit.
+
+The field-mill testbench read the resistor by its device name
+-------------------------------------------------------------
+
+The reference resistance came from the current of the one RF_HI device
+(@r.xtia.xfb.xrhi.rbody), which the 20 strips and any drawn leaf no longer
+have. A replica of the same strips in the testbench, driven from v(in) and
+v(xtia.xfb.nh) or v(xtia.xfb.nl), now carries the resistor's own current. The
+replica takes its own mismatch draw, so in the 40-sample run its reference is
+off the real resistor by about 0.08% (one sigma) in the high range. A test
+(tests/feedback.test) holds the replica's count, width and length to the
+netlisted strips.
+
+The 20 us step hid a numerical undershoot
+-----------------------------------------
+
+With a 20 us maximum step the low-range peak error at tt read 0.053%, of which
+0.07% was a numerical undershoot of 0.34 mV after each edge. With a 2 us step
+it reads -0.014%, the same as the high range.
+
+Bias checks by device current
+-----------------------------
+
+The testbenches rejected a false operating point by the drain current of
+MN1 in fw_bias, a device that a drawn leaf does not keep. The top-level
+testbenches now reject a run whose supply current is under 10 uA. The model
+testbench's block decks take VBN of at least 0.3 V and VDD - VBP of at least
+0.2 V, because a bias core with VBP shorted to VDD draws more supply current
+than a live one (107 to 137 uA), not less.
+
+The model agreed by construction
+--------------------------------
+
+model_agreement compares the high-range peak at 10 kV/m, which the model and
+the transistors both take from the same resistor, so a model with CF three
+times too large passed it unchanged. The model testbench now also compares
+whole periods in both ranges, the model's output interpolated onto every
+transistor time point, and holds the worst difference to 1% of the peak (the
+own row model_waveform). The planted fault tests/faults/model_low_range_cf.patch
+gives the model's low range the high range's CF and fails that row by 6.5 to
+9.6% while model_agreement still passes.
+
+An ideal switch is open in .ac
+------------------------------
+
+The ideal feedback network used to test the model's block decks first had
+ngspice `sw` switches. In ngspice 45 such a switch is closed in `op` but open
+in `.ac`, so the test read CF twice too large. The ideal switches are
+conductances in behavioural sources. The product uses no `sw`.
+
+A stiff clamp broke gmin stepping
+---------------------------------
+
+A 1 S output clamp in the ideal amplifier made every deck with an amplifier
+fail gmin stepping. A 1 mS clamp converges, and its known limits are 0.095 and
+1.705 V.
+
+The model's step against the edge time
+--------------------------------------
+
+With a 1 us model step the low-range waveform difference was 0.122% at tt,
+because the falling edge starts at 1/60 s, between steps. The model runs at
+0.5 us, which gives 0.092%.
+
+Icarus crashed on a case over strings
+-------------------------------------
+
+A case statement on a string crashed vvp (Icarus 13). The model testbench
+parses its RANGE option with an if chain.
+
+The redrawn core: LVS
+---------------------
+
+The pair's drain straps first ran only between each net's first and last
+column, so the rungs that join the two rows landed on nothing and F1 and F2
+split. The straps now run the whole row. The dummies of MC1, MC2, MRN, MPC1
+and MPC2 had their gates on the ring net but their diffusions on F1, F2, MB,
+P1 or P2, and netgen drops only fully shorted devices, so each dummy's gate
+now ties to its own source column.
+
+The redrawn core: DRC
+---------------------
+
+Rings of devices of different heights, drawn abutting, put licon and mcon
+arrays too close together, so rings sit 0.5 um apart and are joined by
+metal1. The two pair rows' n-wells were 0.47 um apart (nwell.2a), so the gap
+is filled with n-well. Supply stubs and dummy ties missed the gate contact
+pads by 5 to 35 nm, and now start at the ring line and cover the whole pad.
+Gate bars centred 0.4875 um from the ring put via stacks on half grid points,
+which Magic's GDS output reported as 17 problems; the bars are centred
+0.49 um from the ring.
+
+The redrawn core: matching of the wiring
+----------------------------------------
+
+INP and INN were first coupled by 12.7 fF, through a shared middle ring and
+risers that jogged over the other input's gate contacts (about 0.7 fF a
+contact). Separate rings 1 um apart gave 10.8 fF, and moving the jogs into the
+gap between the rows gave 6.5 fF. F2 carried 15 fF more than F1 while each
+left sink unit's drain strap lay on top; with that drain at the bottom the two
+are within 0.7%. GP read 3.20 fF against 1.88 fF for GN, because MPC1's drain
+column is twice as long as MC1's, so GN carries an 8.5 um matching stub.
+Metal3 bridges over the pair's upper row met INN's risers once the planted
+unit order moved them, which shorted INN to F1 under the centroid patch; the
+drain rungs at the lower end now run on to the first sink row instead.
