@@ -175,3 +175,126 @@ B from opening the first-cut leaf schematics in xschem.
        was removed after netgen matched the new netlists to the old.
      - `make netlist` from the drawn schematics, and netgen's match recorded in
        the design notes.
+
+Third round
+-----------
+
+Two reviewers read the first drawn core (its GDS, its extracted netlist and
+its script), the model, its testbench and the datasheet, and re-ran the
+figures they doubted. A third read the plan for drawing every leaf against the
+netlists and the kit's Magic procedures. Case 24 came from a run of the whole
+circuit with RANGE held at fixed voltages. The numbers are the reviewers'.
+Cases 16, 18 and 19 are met in the schematics and the SPICE levels (MIM
+arrays of equal units, RF_HI as 20 strips of 200.05 um, wire loads moved to
+the levels above) but are covered only once fw_feedback, fw_output_stage and
+fw_bias are drawn and judged in their own configurations, so they are not
+listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Every via of the first core was a single cut (386 of 482 via1 cuts and
+       all 41 via2 cuts), and one via1 carried the whole tail current, so one
+       missing cut could leave half of M2's gates floating or the tail open.
+     - serious
+     - Two cuts on every via, doubled risers in mirror image for matched
+       sides, and TAIL reaching the pair's ring through two-cut vias at two
+       straps and at every row end.
+     - tests/layout.test, which runs `layout_check.py cuts` on a fresh drawing
+       of the core and finds no cut without another of its layer within
+       0.5 um (512 via1 and 208 via2 cuts).
+   * - 13
+     - The dummies were separate devices in their own rings, 1.9 um from the
+       first active gate, so they gave no neighbour; moved into the diffusion,
+       a row ending on a drain would make its dummy a real device.
+     - serious
+     - Dummies are the outer fingers of each diffusion, every unit has an even
+       number of fingers and every row begins and ends on its source, so each
+       dummy is shorted.
+     - LVS of signoff/core.toml (15 devices, 12 ports, unique match).
+   * - 14
+     - Nothing checked the common centroid: the pair drawn M1 M1 M2 M2 passed
+       DRC, LVS and extraction.
+     - serious
+     - Each matched group is placed from one list in the script, and an own
+       check extracts the transistors from the GDS and compares the
+       centroids of the two sides.
+     - tests/layout.test: the pair, both halves of the sinks and the mirror
+       are 0.000 um apart, and the planted patch
+       tests/faults/pair_order_swapped.patch (M1 M1 M2 M2) fails with the
+       pair 36.64 um apart.
+   * - 15
+     - 30% of the first core's 45,047 um2 lay outside any ring, while one ring
+       around several 26 um sink rows breaks the 15 um latch-up rule.
+     - serious
+     - Rows share their tap strips, no diffusion lies more than 12.5 um from
+       its tap, and the bounding box is at most 10% over the device
+       footprints.
+     - DRC of signoff/core.toml (KLayout and Magic's full rules), and the
+       core's area in the layout description: 40,072 um2, 9.2% over 36,705
+       um2 of device footprints.
+   * - 17
+     - The testbenches read devices by name (@r.xtia.xfb.xrhi.rbody for the
+       reference resistance, @m...xbias.xmn1 for the bias current), which a
+       drawn leaf does not keep.
+     - serious
+     - Every testbench reads net voltages and its own sources. The reference
+       resistance comes from a replica of the same strips in the field-mill
+       testbench, and a false operating point is caught by the supply current
+       or the bias nets.
+     - tests/benches.test, which finds no device probe in any testbench of a
+       row, of the model or of a record; tests/feedback.test, which holds the
+       replica to the netlisted strips.
+   * - 20
+     - With RANGE held high the pull-down sank 1.9 uA at tt and 2.3 uA at
+       ff_hot from the pin's driver.
+     - moderate
+     - 40 nfet_01v8 of 0.42/17 um in series with their gates at VDD (680 um).
+     - `make range-pin`: the pin current with RANGE high at tt, ss_cold,
+       ff_hot and at ff, 1.98 V, -40 C, where the string is strongest.
+   * - 21
+     - model_agreement compares one number that both sides take from the same
+       resistor, so a model with CF three times too large passed, and the low
+       range was never compared.
+     - serious
+     - The model testbench compares whole periods in both ranges (10 kV/m
+       high, 100 kV/m low) and holds the largest difference to 1% of the peak.
+     - The own row model_waveform at three corners, and its [[fault]]
+       tests/faults/model_low_range_cf.patch, which fails it while
+       model_agreement passes.
+   * - 22
+     - The 20 us maximum step gave a numerical undershoot of 0.34 mV after a
+       low-range edge, read as 0.07% of peak error.
+     - moderate
+     - A 2 us maximum step wherever a peak or a waveform is read.
+     - The transimpedance rows in the low range (-0.014% at tt, against
+       0.053% before), the model testbench, which fails when its transistor
+       step exceeds 2 us, and `make linearity`, re-run.
+   * - 23
+     - INP and INN carried 385.7 and 380.9 fF with 25 fF between them, and GP
+       and GN 19.0 and 5.4 fF.
+     - moderate
+     - INP and INN routed in mirror image, with separate rings 1 um apart, and
+       a matching stub on GN.
+     - The extracted wiring capacitances in the layout description: INP and
+       INN 349.2 and 351.8 fF with 6.5 fF between them, F1 and F2 462.5 and
+       459.6 fF, GP and GN 3.20 and 3.16 fF.
+   * - 24
+     - With RANGE held near its inverter's threshold the loop oscillated
+       (3.4 kHz at tt and 1.22 V, 10.9 kHz at ff_hot and 1.525 V), or sat in
+       neither range with 139 uA of supply current.
+     - serious
+     - A CMOS Schmitt trigger on RANGE, with long series devices that keep
+       its crowbar current under 0.6 uA, and two inverters that drive the
+       switch gates from the rails.
+     - `make range-pin`: the pin stepped in 25 mV steps both ways and ramped
+       over 40 ms at three corners, reading the range selected, the
+       transimpedance, the extra supply current and the output's
+       peak-to-peak at every step.
