@@ -116,8 +116,8 @@ that reviewer's.
        the middle of each finger 25 um or more from a tap, which Magic's
        latch-up rules (LU.2, LU.3) refuse beyond 15 um.
      - serious
-     - Fingers of 25 um (60 a device), each unit in its own n+ guard ring, and
-       the schematic netlisted with the same finger width.
+     - Fingers of 23.44 um (64 a device), each row of the pair in its own n+
+       ring, and the schematic netlisted with the same fingers.
      - DRC of signoff/core.toml, in the kit's KLayout deck and Magic's full
        rules.
    * - 10
