@@ -14,9 +14,11 @@ class-AB output stage (fw_output_stage) and Miller compensation, biased by a
 weak-inversion beta multiplier with start-up (fw_bias). The feedback network
 (fw_feedback) holds one res_high_po resistor and one cap_mim_m3_1 capacitor a
 range, with a force T-switch inside the loop and a sense T-switch that carries
-only the load current, so neither switch's resistance enters the gain.
-fw_input_stage is drawn and extracted. The other leaf cells are simulated from
-their schematics.
+only the load current, so neither switch's resistance enters the gain. Each
+resistor is a chain of equal 0.35 by 200.05 um strips (20 for 4 Mohm, 2 for
+400 kohm) and each capacitor an array of equal MIM units, as the layout will
+draw them. RANGE enters through a Schmitt trigger. fw_input_stage is drawn and
+extracted. The other leaf cells are simulated from their schematics.
 
 Pins
 ----
@@ -41,8 +43,8 @@ Pins
      - 0.5 V input common mode from outside
    * - RANGE
      - input
-     - static CMOS level, high for 4 Mohm (0 to 20 kV/m), low for 400 kohm
-       (to 200 kV/m)
+     - static CMOS level with hysteresis, high for 4 Mohm (0 to 20 kV/m), low
+       for 400 kohm (to 200 kV/m); a floating pin selects 400 kohm
    * - OUT
      - output
      - VCM minus the sensor current times the feedback resistance

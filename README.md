@@ -27,9 +27,12 @@ devices, because the kit's standard PMOS does not fit a 0.5 V common mode at
 1.62 V and -40 C. The devices were sized from a .noise ranking at 30 Hz,
 following Lemonou et al., "Low Noise-Low Power Transimpedance Amplifier Design
 for Electric Field Sensing" (Section III.B). Each range has one res_high_po
-resistor and one cap_mim_m3_1 capacitor. Its force switch lies inside the loop
-and its sense switch carries only the load current, so neither resistance
-enters the gain, and the idle range floats at the potential of IN.
+resistor, drawn as equal series strips (20 for 4 Mohm, 2 for 400 kohm), and
+one cap_mim_m3_1 capacitor, drawn as an array of equal units. Its force switch
+lies inside the loop and its sense switch carries only the load current, so
+neither resistance enters the gain, and the idle range floats at the potential
+of IN. RANGE enters through a Schmitt trigger, so a pin held at any voltage
+selects one range cleanly.
 
 ## Ports
 
@@ -38,7 +41,7 @@ enters the gain, and the idle range floats at the potential of IN.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | sensor current (inverting input) |
 | VCM | input | 0.5 V input common mode from outside |
-| RANGE | input | static CMOS level, high for 4 Mohm, low for 400 kohm; a floating or mid-supply pin selects 400 kohm, and a pin held high sources about 2 uA into the pull-down |
+| RANGE | input | static CMOS level, high for 4 Mohm, low for 400 kohm, with hysteresis; a floating pin selects 400 kohm, and a pin held high sources at most 0.2 uA into the pull-down |
 | OUT | output | VCM minus the sensor current times the feedback resistance |
 
 ## Results
