@@ -77,7 +77,7 @@ Electrical characteristics
 Every figure below comes from `signoff run signoff/foul_weather.toml`, with
 fw_input_stage extracted from its layout (wiring capacitance included) and the
 other leaves from their schematic netlists with estimated wire loads. The last
-row compares the real-number model with the same transistor circuit.
+two rows compare the real-number model with the same transistor circuit.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +108,9 @@ row compares the real-number model with the same transistor circuit.
      - extracted core
    * - open-loop gain, both ranges (dB)
      - at least 85
-     - 109.8
-     - 107.6
-     - 94.8
+     - 109.3
+     - 107.2
+     - 94.7
      - extracted core
    * - phase margin, low range (deg)
      - at least 55
@@ -132,26 +132,26 @@ row compares the real-number model with the same transistor circuit.
      - extracted core
    * - peak against current times own resistance, low range (%)
      - within 1
-     - 0.053
-     - -0.051
-     - 0.026
+     - -0.014
+     - -0.076
+     - -0.012
      - extracted core
    * - peak against 4 Mohm, high range (%)
      - within 1 at tt
-     - -0.014
+     - -0.013
      -  
      -  
      - extracted core
    * - peak against 400 kohm, low range (%)
      - within 1 at tt
-     - 0.053
+     - -0.013
      -  
      -  
      - extracted core
    * - worst of 40 mismatch samples, 20 kV/m (%)
      - within 1 at ss_cold
      -  
-     - -0.078
+     - -0.234
      -  
      - extracted core, mismatch on every device
    * - supply current (uA)
@@ -163,19 +163,30 @@ row compares the real-number model with the same transistor circuit.
    * - output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV)
      - within 20
      - -0.037
-     - -0.064
-     - -0.070
+     - -0.044
+     - 0.038
      - extracted core
    * - model peak against the transistors at 10 kV/m (%)
      - within 2
-     - -0.00003
-     - 0.0013
-     - -0.0003
+     - 0.0001
+     - 0.0015
+     - 0.0001
+     - model and extracted core
+   * - model waveform against the transistors, worst of both ranges (% of peak)
+     - at most 1, the project's own row
+     - 0.091
+     - 0.109
+     - 0.093
      - model and extracted core
 
-The run ends SIGNOFF PASS. The supply current is rated at tt only. The same
-startup testbench prints 28.4 uA at ss_cold and 57.6 uA at ff_hot. The crossings of the specification's ranges, the noise
-ranking by device and the 10 kV/m leakage run at ff_hot are in Records.
+The mismatch row takes its reference resistance from a replica of the
+feedback strips in the testbench, which draws its own mismatch, so the spread
+of its 40 samples (-0.234 to 0.110%) includes the replica's own, about 0.08%
+one sigma in the high range. The run ends SIGNOFF PASS. The supply current is
+rated at tt only, and the
+same startup testbench prints 28.4 uA at ss_cold and 57.5 uA at ff_hot. The
+crossings of the specification's ranges, the noise ranking by device and the
+10 kV/m leakage run at ff_hot are in Records.
 
 Typical curves
 --------------
@@ -232,16 +243,14 @@ line at full scale.
      - -0.013
      - 0.000
    * - low, 5 to 200 kV/m
-     - 1.5267
-     - 0.053
-     - 0.009
+     - 1.5258
+     - -0.014
+     - 0.000
 
-In the high range the model lies on the transistors' line. In the low range
-the transistors' peak sits 0.03 to 0.05% above the current times the
-resistor's own resistance, and the model's slope is 0.06% below the
-transistors' line, so the model points fall to -0.054% of full scale at
-190 kV/m. The cause of that difference was not traced. It lies far inside the
-2% of the model agreement row, which is judged in the high range.
+In both ranges the transistor points lie within 0.0003% of full scale of
+their line, and the model points within 0.0014%. The two ranges' slopes differ
+by exactly the factor of ten of the strip counts, because RF_LO is 2 of the
+same strips as RF_HI's 20.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
@@ -261,10 +270,10 @@ would, because at 20 times full scale IN would otherwise be driven to about
      - Output during overload (mV)
      - Recovery (ms)
    * - 2 times full scale (40 kV/m)
-     - 0.04 to 1110
+     - -0.24 to 1110
      - 0.15
    * - 20 times full scale (400 kV/m)
-     - -1.5 to 1798
+     - -1.1 to 1799
      - 0.38
 
 Range change under signal
@@ -282,50 +291,71 @@ reference run held in that range.
      - Largest deviation (mV)
      - Settling time (us)
    * - high to low range
-     - 34.2
-     - 27.3
+     - 54.3
+     - 34.1
    * - low to high range
-     - 286.5
-     - 80.9
+     - 286.0
+     - 81.2
 
 RANGE pin
 ~~~~~~~~~
 
-RANGE has a weak pull-down (two nfet_01v8 of 0.42/15 um in series, gates at
-VDD), and its input inverter switches at 0.57, 0.67 and 0.76 of VDD at
-ss_cold, tt and ff_hot, so a floating pin or a pin at mid-supply selects the
-low range. The low range never clips at high fields, which matters for a
-lightning warning. `make range-pin` holds the pin through 1 kohm, at
-mid-supply through 10 kohm, or floating behind 1 Gohm of pad leakage toward
-VSS, mid-supply or VDD, and reads the range selected and the supply current.
+RANGE enters a CMOS Schmitt trigger and two inverters that drive the switch
+gates from the rails. A pull-down of 40 nfet_01v8 of 0.42/17 um in series,
+with their gates at VDD, takes a floating pin to the low range.
+`make range-pin` steps the pin through 1 kohm in 25 mV steps up and down
+through both thresholds, ramps it over 40 ms each way, and holds it from
+power-up at mid-supply through 10 kohm or floating behind 1 Gohm of pad
+leakage toward VSS, mid-supply or VDD. At every step it reads the range
+selected, the transimpedance against that range's own resistor, the supply
+current and the output's peak-to-peak.
 
 .. list-table::
    :header-rows: 1
 
-   * - RANGE
-     - Range selected
-     - Supply current, tt / ss_cold / ff_hot (uA)
-     - Current into RANGE, tt / ss_cold / ff_hot (uA)
-   * - driven low
-     - low
-     - 41.98 / 28.36 / 57.64
-     - 0 / 0 / 0
-   * - driven high
-     - high
-     - 41.98 / 28.36 / 57.57
-     - 1.91 / 1.58 / 2.28
-   * - at mid-supply through 10 kohm
-     - low
-     - 42.32 / 28.49 / 58.26
-     - 1.82 / 1.55 / 2.10
-   * - floating, any leakage direction
-     - low
-     - 41.98 / 28.36 / 57.64
-     - under 0.002
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rising threshold (V)
+     - 1.113 (0.62 VDD)
+     - 1.021 (0.63 VDD)
+     - 1.187 (0.60 VDD)
+   * - falling threshold (V)
+     - 0.712 (0.40 VDD)
+     - 0.576 (0.36 VDD)
+     - 0.842 (0.43 VDD)
+   * - hysteresis (mV)
+     - 402
+     - 446
+     - 345
+   * - current into RANGE held high (nA)
+     - 84.3
+     - 69.8
+     - 100.1
+   * - extra supply current at any held voltage, at most (uA)
+     - 0.37
+     - 0.23
+     - 0.52
+   * - transimpedance against the selected range's own resistor, worst step (%)
+     - -0.015
+     - -0.022
+     - -0.011
+   * - output peak-to-peak with no input, worst step (mV)
+     - 0.14
+     - 0.054
+     - 0.010
 
-The pull-down draws about 2 uA from whatever holds RANGE high. Before the
-pull-down and the long input inverter were added, a pin at mid-supply left
-the range undefined and drew up to 136 uA more at ff_hot.
+Every step selects one range within 1% of its own resistor, and neither the
+staircase nor the ramps show an extra crossing or an oscillation. The pull-down
+is strongest at ff, 1.98 V and -40 C, where a pin driven high through 1 kohm
+sources 167 nA. A floating pin selects the low range at every corner and for
+every leakage direction, with under 2 nA through the pull-down. A pin held at
+mid-supply through 10 kohm sits at 0.81 to 0.99 V, inside the hysteresis band,
+so the range it selects depends on the trigger's state at power-up: the low
+range at tt and ff_hot, the high range at ss_cold. A pin driven through the
+band after power-up keeps the range it had. The whole record is in
+build/records/range-pin.txt after the run.
 
 Crossings, noise ranking and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -343,12 +373,15 @@ Model
 model/fw_tia.sv is a real-number SystemVerilog model of the closed loop, read
 by Icarus 13 (`iverilog -g2012`). It holds each range's RF and CF, the input
 capacitance C_in, the amplifier's A0, GBW and second pole, the input offset,
-a slew limit and output clamps, and RANGE selects the range. At each corner
-the model testbench (benches/model/ and scripts/model_bench.tcl) takes every
-parameter from block runs at that corner, then runs the model and fw_tia on
-the same 10 kV/m square wave in the high range.
+a slew limit and output clamps, and RANGE selects the range. An unknown or
+floating RANGE (X or Z) gives the low range, as the pull-down does in the
+circuit. At each corner the model testbench (benches/model/ and
+scripts/model_bench.tcl) takes every parameter from block runs at that
+corner, then runs the model and fw_tia on the same square wave in both
+ranges, 10 kV/m in the high range and 100 kV/m in the low range.
 
-Parameters and result of `signoff sim signoff/foul_weather.toml model` at each corner:
+Parameters and results of `signoff sim signoff/foul_weather.toml model` at
+each corner:
 
 .. list-table::
    :header-rows: 1
@@ -358,54 +391,67 @@ Parameters and result of `signoff sim signoff/foul_weather.toml model` at each c
      - ss_cold
      - ff_hot
    * - rf_hi (Mohm)
-     - 4.000
-     - 4.279
-     - 3.646
+     - 3.9996
+     - 4.2789
+     - 3.6461
    * - rf_lo (kohm)
      - 399.95
-     - 427.87
-     - 364.62
+     - 427.89
+     - 364.61
    * - cf_hi, cf_lo (pF)
-     - 5.00, 15.00
-     - 5.60, 16.76
-     - 4.43, 13.32
+     - 4.98, 15.00
+     - 5.59, 16.83
+     - 4.40, 13.26
    * - C_in (pF)
-     - 103.7
      - 103.6
-     - 103.9
+     - 103.5
+     - 103.8
    * - A0 (dB)
-     - 109.2
-     - 106.9
+     - 108.7
+     - 106.5
      - 94.1
    * - GBW (MHz)
-     - 1.23
+     - 1.24
      - 0.83
-     - 1.71
+     - 1.72
    * - second pole (MHz)
      - 0.77
-     - 0.67
+     - 0.66
      - 0.85
    * - offset (uV)
-     - 9.5
-     - 9.6
-     - 60.7
+     - 9.9
+     - 9.9
+     - 60.2
    * - slew (V/us)
      - 0.56
      - 0.37
-     - 0.79
-   * - model peak at 10 kV/m (V)
+     - 0.80
+   * - model and transistor peak at 10 kV/m (V)
      - 0.15258
-     - 0.16322
-     - 0.13910
-   * - transistor peak at 10 kV/m (V)
-     - 0.15258
-     - 0.16322
-     - 0.13910
+     - 0.16324
+     - 0.13909
+   * - model_agreement, peak against peak (%)
+     - 0.00013
+     - 0.0015
+     - 0.00011
+   * - largest waveform difference, high range (% of peak)
+     - 0.054
+     - 0.066
+     - 0.045
+   * - largest waveform difference, low range (% of peak)
+     - 0.091
+     - 0.109
+     - 0.093
 
-At 10 kV/m the transistor output has no overshoot, so its peak equals the
-settled plateau, the current times rf_hi, and the agreement mainly checks RF
-and the wiring of fw_tia. The dynamic parameters matter for the overload and
-range-change records.
+The peak is the current times rf_hi on both sides, so model_agreement agrees
+by construction and checks only RF and the wiring of fw_tia. The waveform
+comparison interpolates the model onto every time point of the transistor
+run (steps of at most 2 us) over one period from the first rising edge, edges
+included, and the project's own row model_waveform holds the largest
+difference to 1% of the peak at every corner. The largest difference falls 5
+to 25 us into the 100 us falling edge of the input, in both ranges. A model whose low range
+takes CF_HI (tests/faults/model_low_range_cf.patch) fails model_waveform and
+still passes model_agreement.
 
 The model leaves out the switches' resistance against voltage, the output
 stage's gain near the swing limits, noise, mismatch, the supply's effect
@@ -422,11 +468,16 @@ Layout
 .. image:: fw_input_stage_layout.png
    :alt: fw_input_stage layout
 
-fw_input_stage measures 45,047 um2 (249.9 by 180.3 um) and passes DRC in the
-kit's KLayout deck and in Magic's full rules, and LVS, in
-`signoff run signoff/core.toml`. The input pair is a common-centroid array of
-eight units, the folding sinks four point-symmetric rows, and the mirror an
-interdigitated array, each with dummies and guard rings.
+fw_input_stage measures 40,072 um2 (257.1 by 155.9 um), 9.2% over the
+footprints of its devices, and passes DRC in the kit's KLayout deck and in
+Magic's full rules, and LVS, in `signoff run signoff/core.toml`. The input pair
+is a common-centroid array of eight units (ABBA over BAAB), the folding sinks
+four point-symmetric rows, and the mirror an interdigitated array, each with
+its dummies as the outer fingers of its own diffusion and a tap strip between
+every two rows. INP and INN carry 349.2 and 351.8 fF of extracted wiring with
+6.5 fF between them, and the core 3.39 pF in all. doc/layout.rst gives the
+arrangement, the wiring of every sensitive net and the floorplan of the four
+leaves.
 
 Notes
 -----

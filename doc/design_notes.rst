@@ -417,3 +417,17 @@ column is twice as long as MC1's, so GN carries an 8.5 um matching stub.
 Metal3 bridges over the pair's upper row met INN's risers once the planted
 unit order moved them, which shorted INN to F1 under the centroid patch; the
 drain rungs at the lower end now run on to the first sink row instead.
+
+The range-change record settled in 4 ms
+---------------------------------------
+
+After the change from the high to the low range the output stayed more than
+1% of the low range's peak off its reference for 4.1 ms (27 us before the
+feedback units and the Schmitt trigger). VCM sat 0.37 mV high and decayed
+over milliseconds. The cause was numerical: with trapezoidal integration and
+a 2 us maximum step, the switch-gate nets rang after the 10 ns RANGE edge,
+RANGE_BUF sat 18 mV below VSS and RANGE_INV 27 mV above VDD, and 18 uA ran
+through the buffer's nfet, while the supply current fell from 42 to 24 uA. A
+10 ns maximum step and gear integration at 2 us both show RANGE_BUF within
+1 uV of VSS and the supply at 42.0 uA. The range-change and RANGE-pin
+testbenches now integrate with gear.

@@ -257,8 +257,9 @@ listed here.
        ff_hot from the pin's driver.
      - moderate
      - 40 nfet_01v8 of 0.42/17 um in series with their gates at VDD (680 um).
-     - `make range-pin`: the pin current with RANGE high at tt, ss_cold,
-       ff_hot and at ff, 1.98 V, -40 C, where the string is strongest.
+     - `make range-pin`: the pin current with RANGE high is 84.3 nA at tt,
+       69.8 nA at ss_cold and 100.1 nA at ff_hot, and 167 nA at ff, 1.98 V,
+       -40 C, where the string is strongest (schematic).
    * - 21
      - model_agreement compares one number that both sides take from the same
        resistor, so a model with CF three times too large passed, and the low

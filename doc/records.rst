@@ -68,39 +68,39 @@ leaves are simulated from their schematics.
      - 0.66
    * - open-loop gain (dB)
      - at least 85
-     - 108.6
-     - 94.3
-     - 109.9
-     - 95.4
+     - 108.2
+     - 94.2
+     - 109.4
+     - 95.3
    * - phase margin, low and high range (deg)
      - at least 55
-     - 67.6, 76.9
-     - 65.6, 77.0
-     - 66.2, 75.6
+     - 67.6, 76.8
+     - 65.5, 77.0
+     - 66.1, 75.5
      - 68.2, 79.0
    * - peak against current times own resistance, low and high range (%)
      - within 1
-     - -0.043, -0.063
-     - 0.050, -0.019
-     - 0.227, -0.045
-     - 0.035, -0.021
+     - -0.063, -0.063
+     - -0.020, -0.019
+     - -0.047, -0.047
+     - -0.023, -0.021
    * - supply current (uA)
      - at most 60 at tt
-     - 32.3
+     - 32.2
      - 53.4
      - 37.8
-     - 40.5
+     - 40.6
    * - output error after the supply ramp, worst of 1 us and 10 ms (mV)
      - within 20
-     - 0.04
+     - -0.18
      - 0.03
-     - 0.05
+     - -0.04
      - 0.02
 
 Every row holds at every crossing. The runs also print the tt-only rows, and
 those are missed where the specification does not hold them: the absolute
-transimpedance follows the corner's own res_high_po (-6.1%, -8.8%, -19.9% and
-+21.8% in the high range), and the noise stretch of 80 nV/rtHz, which applies
+transimpedance follows the corner's own res_high_po (-6.1%, -8.9%, -19.9% and
++21.7%), and the noise stretch of 80 nV/rtHz, which applies
 at tt, reads 80.2 at ff_hot_passives_high. No crossing needed a new corner in
 signoff/foul_weather.toml.
 
@@ -138,7 +138,7 @@ devices. It prints the share of each device in the output noise power at
    * - everything else (tail, replica, output stage, bias cell, source)
      - 0.02
      - 0.01
-     - 0.19
+     - 0.18
    * - input noise at 30 Hz (nV/rtHz)
      - 77.7
      - 79.1
@@ -152,7 +152,7 @@ Leakage at 10 kV/m
 
 `make leakage` runs the field-mill testbench at ff_hot in the high range with a
 10 kV/m square wave (38.15 nA peak), on the extracted core. The idle low range's
-T-switches leak most there. The peak is 139.10 mV against a reference
-resistance of 3.6465 Mohm, the selected resistor's own voltage over its own
-current, so the peak error is -0.0096%. Against a nominal 4 Mohm the same peak
+T-switches leak most there. The peak is 139.09 mV against a reference
+resistance of 3.6464 Mohm, the selected resistor's own voltage over its own
+current, so the peak error is -0.0100%. Against a nominal 4 Mohm the same peak
 reads -8.85%, which is the resistor's corner and not leakage.

@@ -364,6 +364,13 @@ proc range_pin_runs {corner tag options} {
     return $texts
 }
 
+# the first "held" line of a run, with the name of the range it selected
+proc range_pin_held {text} {
+    set held [lindex [range_pin_rows $text held] 0]
+    dict set held range [range_name [dict get $held selected]]
+    return $held
+}
+
 proc range_pin_table {} {
     global range_states range_pin_summary
     set table {}
@@ -411,14 +418,12 @@ proc range_pin_table {} {
                 lappend options --at $name=$values
             }
             foreach text [range_pin_runs $corner $state $options] {
-                if {[catch {
-                    set held [lindex [range_pin_rows $text held] 0]
-                    set range [range_name [dict get $held selected]]
-                } message]} {
-                    fail "range_pin $state at $corner: $message"
+                if {[catch {range_pin_held $text} held]} {
+                    fail "range_pin $state at $corner: $held"
                 }
                 lappend table [format "  %-10s %7.2f %10.3g %8.4f %-5s %10.5f %10.4f %9.3f %9.3f %8.2f" \
-                    $state [dict get $held source_level] [dict get $held source_ohm] [dict get $held held_v] $range \
+                    $state [dict get $held source_level] [dict get $held source_ohm] [dict get $held held_v] \
+                    [dict get $held range] \
                     [dict get $held transimpedance_mohm] [dict get $held transimpedance_error_pct] \
                     [dict get $held supply_ua] [expr {[dict get $held supply_ua] - $baseline}] [dict get $held pin_na]]
             }
@@ -428,14 +433,11 @@ proc range_pin_table {} {
 
     foreach corner [dict keys $::pin_corners] {
         set text [lindex [range_pin_runs $corner driven_high {--at sweep=0 --at range_level=1 --at range_ohm=1k}] 0]
-        if {[catch {
-            set held [lindex [range_pin_rows $text held] 0]
-            set range [range_name [dict get $held selected]]
-        } message]} {
-            fail "range_pin driven high at $corner: $message"
+        if {[catch {range_pin_held $text} held]} {
+            fail "range_pin driven high at $corner: $held"
         }
         lappend table [format "%s: RANGE driven high through 1 kohm selects the %s range, pin current %.1f nA" \
-            $corner $range [dict get $held pin_na]]
+            $corner [dict get $held range] [dict get $held pin_na]]
     }
     return $table
 }

@@ -191,6 +191,20 @@ test printed_figures_garbled_fails {a printed value that is not a number fails} 
     printed_figures "hysteresis_mv = 40x2" hysteresis_mv
 } -returnCodes error -result {not a number: hysteresis_mv = 40x2}
 
+test range_pin_held_known {a held line gives its figures and the range it selected} -body {
+    set held [range_pin_held "range_pin held: held_v=0.8093 selected=1 pin_na=69.36\nrange_pin held: held_v=0 selected=0 pin_na=0"]
+    list [dict get $held held_v] [dict get $held range] [dict get $held pin_na]
+} -result {0.8093 high 69.36}
+
+test range_pin_held_low {a held line that selected the low range} -body {
+    dict get [range_pin_held "range_pin held: held_v=0.0059 selected=0 pin_na=0.89"] range
+} -result low
+
+test range_pin_held_missing_fails {a run without a held line, or with a garbled selection, fails} -body {
+    list [catch {range_pin_held $range_pin_log} message] $message \
+        [catch {range_pin_held "range_pin held: held_v=0.8 selected=2"} message] $message
+} -result {1 {no range_pin held lines} 1 {not a selection: 2}}
+
 test range_name_known {the three selections and their names} -body {
     list [range_name 1] [range_name 0] [range_name 0.5] [range_name 1.0]
 } -result {high low none high}

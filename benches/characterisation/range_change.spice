@@ -33,6 +33,11 @@ xtia vdd 0 in vcm range out fw_tia
 cload out 0 10p
 rload out 0 1meg
 
+* trapezoidal integration rings on the switch-gate nets for milliseconds after a
+* range edge at a 2 us step (RANGE_BUF 18 mV below VSS, 18 uA through its
+* inverter), so the range benches integrate with gear
+.option method=gear
+
 .control
 let run_end = change_time + 2*period
 let last_start = run_end - period
@@ -41,7 +46,7 @@ let last_start = run_end - period
 save v(out)
 alterparam reference=1
 reset
-tran 2u $&run_end 0 10u
+tran 2u $&run_end 0 2u
 linearize v(out)
 set reference_plot = $curplot
 let out_mv = v(out)*1e3
@@ -51,7 +56,7 @@ let reference_peak_mv = (reference_max_mv - reference_min_mv)/2
 
 alterparam reference=0
 reset
-tran 2u $&run_end 0 10u
+tran 2u $&run_end 0 2u
 linearize v(out)
 
 * settled once the output stays within 1% of the final range's own peak,

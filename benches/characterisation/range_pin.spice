@@ -96,6 +96,11 @@ xreplica_lo1 replica_lo_0 replica_lo_1 0 sky130_fd_pr__res_high_po w={strip_widt
 xreplica_lo2 replica_lo_1 replica_lo_node 0 sky130_fd_pr__res_high_po w={strip_width} l={strip_length}
 blo_node replica_lo_node 0 v=v(xtia.xfb.nl)
 
+* trapezoidal integration rings on the switch-gate nets for milliseconds after a
+* range edge at a 2 us step (RANGE_BUF 18 mV below VSS, 18 uA through its
+* inverter), so the range benches integrate with gear
+.option method=gear
+
 .control
 
 save v(out) v(in) v(range) v(xtia.xfb.nh) v(xtia.xfb.nl) v(xtia.xfb.range_inv) v(xtia.xfb.range_buf) i(vdd) i(vpin) i(vhi_sense) i(vlo_sense)

@@ -58,16 +58,17 @@ three of the four leaves are not drawn.
 | input noise at 30 Hz (nV/rtHz) | at most 150 | 77.7 | 79.6 | 78.8 | extracted core |
 | stretch: input noise at 30 Hz (nV/rtHz) | at most 80 at tt, gates nothing | 77.7 | | | extracted core |
 | input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 | extracted core |
-| open-loop gain, both ranges (dB) | at least 85 | 109.8 | 107.6 | 94.8 | extracted core |
+| open-loop gain, both ranges (dB) | at least 85 | 109.3 | 107.2 | 94.7 | extracted core |
 | phase margin, low range (deg) | at least 55 | 67.8 | 68.7 | 66.2 | extracted core |
 | phase margin, high range (deg) | at least 55 | 78.1 | 77.9 | 77.5 | extracted core |
 | peak against current times own resistance, high range (%) | within 1 | -0.013 | -0.076 | -0.010 | extracted core |
-| peak against current times own resistance, low range (%) | within 1 | 0.053 | -0.051 | 0.026 | extracted core |
-| peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.014, 0.053 | | | extracted core |
-| worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.078 | | extracted core |
+| peak against current times own resistance, low range (%) | within 1 | -0.014 | -0.076 | -0.012 | extracted core |
+| peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.013, -0.013 | | | extracted core |
+| worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.234 | | extracted core |
 | supply current (uA) | at most 60 at tt | 42.0 | | | extracted core |
-| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.064 | -0.070 | extracted core |
-| model peak against the transistors at 10 kV/m (%) | within 2 | -0.00003 | 0.0013 | -0.0003 | model and extracted core |
+| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.044 | 0.038 | extracted core |
+| model peak against the transistors at 10 kV/m (%) | within 2 | 0.0001 | 0.0015 | 0.0001 | model and extracted core |
+| model waveform against the transistors, both ranges (% of peak) | at most 1 (own row) | 0.091 | 0.109 | 0.093 | model and extracted core |
 
 The specification holds the absolute transimpedance only at tt, because
 res_high_po moves with the corner. The last line of the run is
@@ -75,12 +76,18 @@ res_high_po moves with the corner. The last line of the run is
 
 signoff/core.toml judges the drawn core alone, and its last line is
 `SIGNOFF PASS core`: no DRC error in the kit's KLayout deck or in Magic's full
-rules, a unique LVS match, 45,047 um2 of core area, 3.5 pF of extracted
+rules, a unique LVS match, 40,072 um2 of core area, 3.39 pF of extracted
 wiring, and 79.6 nV/rtHz of input noise at 30 Hz at ss_cold, the worst corner.
-Its planted fault, one pair unit drawn as the other device, fails LVS. The
-planted circuit faults of signoff/foul_weather.toml are a start-up pull-down
-left off its net, which fails the start-up row, and RANGE tied low inside
-fw_tia, which fails the model agreement row.
+Its planted fault, one pair unit drawn as the other input's device, fails LVS. The
+planted faults of signoff/foul_weather.toml are a start-up pull-down left off
+its net, which fails the start-up row, RANGE tied low inside fw_tia, which
+fails model_agreement, and a model whose low range takes the high range's
+feedback capacitance, which fails model_waveform and passes model_agreement.
+The project's own tests (tests/) read the core's units back from the GDS and
+hold the two sides' centroids of the pair, the sinks and the mirror within
+0.5 um, and find no via cut without a second cut beside it. A patch that draws
+the pair as M1 M1 M2 M2 fails the centroid test, although DRC, LVS and
+extraction all pass with it.
 
 doc/datasheet.rst is the datasheet: pins, conditions, every row at each
 corner, the curves, the characterisation records (linearity, overload, range
