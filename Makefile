@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 export PDK_ROOT PDK XSCHEM PYTHON_EXE
 
 CELLS = fw_bias fw_input_stage fw_output_stage fw_feedback
-CONFIGS = signoff/foul_weather.toml signoff/core.toml
+CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all netlist layout layout-png plots test check crossings noise-ranking leakage linearity overload range-change range-pin clean
 .NOTPARALLEL:
@@ -16,14 +16,21 @@ all: netlist
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)
 
+# every leaf with a layout script is drawn, each by its own short Magic script
+LAYOUT_CELLS = $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/fw_input_stage.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/fw_input_stage.tcl </dev/null
-	test -s build/layout/fw_input_stage.gds
+	for cell in $(LAYOUT_CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$cell.tcl </dev/null || exit 1; \
+	    test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/fw_input_stage.gds doc/fw_input_stage_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 plots: layout-png linearity
 	tclsh scripts/plots.tcl

@@ -1,7 +1,7 @@
 """Layout checks that the kit's decks do not make.
 
     layout_check.py cuts GDS              no via1, via2 or via3 cut stands alone
-    layout_check.py centroid GDS [GROUP]  the matched groups of the core share their centroids
+    layout_check.py centroid GDS [GROUP]  the matched groups of the top cell share their centroids
 
 Exit status 0 when the check passes, 1 when it fails, 2 when it can't run.
 """
@@ -26,6 +26,7 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 CUT_LAYERS = ("via1", "via2", "via3")
@@ -33,13 +34,20 @@ CUT_LAYERS = ("via1", "via2", "via3")
 LONE_DISTANCE_UM = 0.5
 CENTROID_LIMIT_UM = 0.5
 
-# each matched group of the core: the kind of device, the nets that pick its
-# devices, and the two sides, each named by a net that only its devices touch
+# each matched group of a leaf: the leaf, the kind of device, the nets that
+# pick its devices, and the two sides, each named by a net that only its devices
+# touch; "by" is "diffusion" where the sides are told apart by their drains
+# alone, as in a pair whose gates are one net. A MIM's side is its top plate.
 GROUPS = {
-    "pair": {"kind": "PMOS", "gate": {"INP", "INN"}, "sides": ("INP", "INN")},
-    "sinks upper": {"kind": "NMOS", "gate": {"VBN"}, "sides": ("F1", "F2")},
-    "sinks lower": {"kind": "NMOS", "gate": {"VBN"}, "sides": ("S1", "S2"), "also": "VSS"},
-    "mirror": {"kind": "PMOS", "gate": {"MA"}, "sides": ("P1", "P2"), "also": "VDD"},
+    "pair": {"cell": "fw_input_stage", "kind": "PMOS", "gate": {"INP", "INN"}, "sides": ("INP", "INN")},
+    "sinks upper": {"cell": "fw_input_stage", "kind": "NMOS", "gate": {"VBN"}, "sides": ("F1", "F2")},
+    "sinks lower": {"cell": "fw_input_stage", "kind": "NMOS", "gate": {"VBN"}, "sides": ("S1", "S2"),
+                    "also": "VSS"},
+    "mirror": {"cell": "fw_input_stage", "kind": "PMOS", "gate": {"MA"}, "sides": ("P1", "P2"), "also": "VDD"},
+    "beta pair": {"cell": "fw_bias", "kind": "NMOS", "gate": {"NG"}, "sides": ("NG", "VBP"), "by": "diffusion"},
+    "beta mirror": {"cell": "fw_bias", "kind": "PMOS", "gate": {"VBP"}, "sides": ("NG", "VBP"),
+                    "by": "diffusion"},
+    "miller": {"cell": "fw_output_stage", "kind": "MIM", "gate": {"GP", "GN"}, "sides": ("GP", "GN")},
 }
 
 
@@ -86,8 +94,21 @@ def lone_cuts(path):
     return counts, lone
 
 
+def moments(region, dbu):
+    """The centroid and area of a region, each merged polygon weighted by its area."""
+    area = region.area()
+    moment_x = moment_y = 0.0
+    for polygon in region.each_merged():
+        piece = polygon.area()
+        centre = polygon.bbox().center()
+        moment_x += piece * centre.x
+        moment_y += piece * centre.y
+    return moment_x / area * dbu, moment_y / area * dbu, area * dbu ** 2
+
+
 def devices(path):
-    """The transistors of a GDS, each with its kind, nets and channel centroid and area."""
+    """The transistors and MIM capacitors of a GDS, each with its kind, nets,
+    and the centroid and area of its channel or its top plate."""
     layout, top = read(path)
     layout.flatten(top.cell_index(), -1, True)
     pwell = layout.layer(1000, 0)
@@ -113,12 +134,22 @@ def devices(path):
     l2n.register(ntap, "ntap")
     l2n.register(ptap, "ptap")
 
-    stack = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
+    # a via3 cut on a MIM's top plate joins the plate to met4 and not to the
+    # bottom plate of met3 beneath it
+    plate_cuts = layer["via3"] & layer["capm"]
+    metal_cuts = layer["via3"] - layer["capm"]
+    l2n.register(plate_cuts, "via3_plate")
+    l2n.register(metal_cuts, "via3_metal")
+    stack = ["li", "mcon", "met1", "via1", "met2", "via2", "met3"]
     for name in LAYERS:
-        if name not in ("diff", "tap"):
+        if name not in ("diff", "tap", "via3"):
             l2n.connect(layer[name])
     for below, above in zip(stack, stack[1:]):
         l2n.connect(layer[below], layer[above])
+    l2n.connect(layer["met3"], metal_cuts)
+    l2n.connect(metal_cuts, layer["met4"])
+    l2n.connect(layer["capm"], plate_cuts)
+    l2n.connect(plate_cuts, layer["met4"])
     for piece in (layer["poly"], sources["PMOS"], sources["NMOS"], ntap, ptap):
         l2n.connect(piece, layer["licon"])
     l2n.connect(layer["licon"], layer["li"])
@@ -141,24 +172,20 @@ def devices(path):
         channel = db.Region()
         for shapes in l2n.shapes_of_terminal(device.terminal_ref("G")).values():
             channel += shapes
-        area = channel.area()
-        if area == 0:
+        if channel.area() == 0:
             continue
-        moment_x = moment_y = 0.0
-        for polygon in channel.each_merged():
-            piece = polygon.area()
-            centre = polygon.bbox().center()
-            moment_x += piece * centre.x
-            moment_y += piece * centre.y
-        found.append({
-            "kind": kind,
-            "gate": nets["G"],
-            "diffusion": {nets["S"], nets["D"]},
-            "x": moment_x / area * layout.dbu,
-            "y": moment_y / area * layout.dbu,
-            "area": area * layout.dbu ** 2,
-        })
-    return found
+        x, y, area = moments(channel, layout.dbu)
+        found.append({"kind": kind, "gate": nets["G"], "diffusion": {nets["S"], nets["D"]},
+                      "x": x, "y": y, "area": area})
+
+    # each MIM top plate as a device whose gate is the plate's net
+    for net in circuit.each_net():
+        plates = l2n.shapes_of_net(net, layer["capm"], True)
+        for polygon in plates.each_merged():
+            x, y, area = moments(db.Region(polygon), layout.dbu)
+            name = net.name if net.name else f"${net.cluster_id}"
+            found.append({"kind": "MIM", "gate": name, "diffusion": set(), "x": x, "y": y, "area": area})
+    return layout.cell(top.cell_index()).name, found
 
 
 def centroid(members):
@@ -172,7 +199,7 @@ def side_of(device, group):
     if device["kind"] != group["kind"] or device["gate"] not in group["gate"]:
         return None
     for side in group["sides"]:
-        if device["gate"] == side:
+        if device["gate"] == side and group.get("by") != "diffusion":
             return side
         if side in device["diffusion"]:
             if "also" not in group or group["also"] in device["diffusion"]:
@@ -212,12 +239,15 @@ def main(argv):
             for name, x, y in lone[:20]:
                 print(f"lone {name} at ({x:.3f}, {y:.3f})")
             return 1 if lone else 0
-        names = argv[3:] or list(GROUPS)
-        unknown = [name for name in names if name not in GROUPS]
+        unknown = [name for name in argv[3:] if name not in GROUPS]
         if unknown:
             raise CheckError(f"unknown group {unknown[0]}; groups are {', '.join(GROUPS)}")
+        cell, found = devices(path)
+        names = argv[3:] or [name for name, group in GROUPS.items() if group["cell"] == cell]
+        if not names:
+            raise CheckError(f"no matched group is known for cell {cell}")
         failed = False
-        for name, sides, first, second, distance in compare(devices(path), names):
+        for name, sides, first, second, distance in compare(found, names):
             print(f"{name}: {sides[0]} ({first[0]:.3f}, {first[1]:.3f}) {first[2]:.1f} um2, "
                   f"{sides[1]} ({second[0]:.3f}, {second[1]:.3f}) {second[2]:.1f} um2, apart {distance:.3f} um")
             failed |= distance > CENTROID_LIMIT_UM

@@ -34,20 +34,22 @@ proc layout::test::cases {} {
     exec $python [file join $::tests_dir cases layout_cases.py] $cases
 }
 
-# draws the core from a copy of the script, with a patch applied if one is given
-proc layout::test::draw {name {patch {}}} {
+# draws a leaf from a copy of its script, with a patch applied if one is given
+proc layout::test::draw {name {patch {}} {cell fw_input_stage}} {
     variable work
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir [file join $folder layout] [file join $folder build layout]
-    file copy [file join $::root layout fw_input_stage.tcl] [file join $folder layout]
+    foreach script [list $cell procs] {
+        file copy [file join $::root layout $script.tcl] [file join $folder layout]
+    }
     if {$patch ne {}} {
         exec patch -s -p1 -d $folder -i [file join $::tests_dir faults $patch]
     }
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' layout/fw_input_stage.tcl" \
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' layout/$cell.tcl" \
         </dev/null >/dev/null 2>@1
-    set gds [file join $folder build layout fw_input_stage.gds]
+    set gds [file join $folder build layout $cell.gds]
     if {![file exists $gds]} {
         error "magic wrote no layout for $name"
     }
@@ -77,6 +79,33 @@ test centroid_common_passes {ABBA puts both centroids at one point} -body {
 
 test centroid_missing_group_fails {a group with no device cannot pass} -body {
     lindex [layout::test::run centroid [file join $layout::test::cases pair_common.gds] mirror] 0
+} -result 2
+
+test centroid_beta_pair_by_drain {one gate net: the sides are read from the drains, in either order} -body {
+    set one [layout::test::run centroid [file join $layout::test::cases beta_apart.gds] "beta pair"]
+    set two [layout::test::run centroid [file join $layout::test::cases beta_apart_swapped.gds] "beta pair"]
+    list [lindex $one 0] [layout::test::apart [lindex $one 1] "beta pair"] \
+        [lindex $two 0] [layout::test::apart [lindex $two 1] "beta pair"]
+} -result {1 3.000 1 3.000}
+
+test centroid_mim_plates_apart {top plates 6 um apart read 6 um in either order, over one bottom plate} -body {
+    set one [layout::test::run centroid [file join $layout::test::cases mim_apart.gds] miller]
+    set two [layout::test::run centroid [file join $layout::test::cases mim_apart_swapped.gds] miller]
+    list [lindex $one 0] [layout::test::apart [lindex $one 1] miller] \
+        [lindex $two 0] [layout::test::apart [lindex $two 1] miller]
+} -result {1 6.000 1 6.000}
+
+test centroid_mim_common_passes {ABBA plates share one centroid} -body {
+    lassign [layout::test::run centroid [file join $layout::test::cases mim_common.gds] miller] code output
+    list $code [regexp {GP \(9\.500, 2\.000\) 32\.0 um2} $output] [layout::test::apart $output miller]
+} -result {0 1 0.000}
+
+test centroid_no_mim_fails {a layout without top plates cannot pass the Miller group} -body {
+    lindex [layout::test::run centroid [file join $layout::test::cases pair_common.gds] miller] 0
+} -result 2
+
+test centroid_unknown_cell_fails {a cell with no group of its own cannot pass by default} -body {
+    lindex [layout::test::run centroid [file join $layout::test::cases pair_common.gds]] 0
 } -result 2
 
 test cuts_paired_pass {cuts 0.17 and 0.45 um apart are not alone} -body {

@@ -7,6 +7,7 @@ import klayout.db as db
 
 NWELL, DIFF, POLY, LICON, LI, LI_LABEL = (64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 5)
 VIA1, VIA2, MET1, MET2, MET3 = (68, 44), (69, 44), (68, 20), (69, 20), (70, 20)
+VIA3, MET4, MET4_LABEL, CAPM = (70, 44), (71, 20), (71, 5), (89, 44)
 
 
 def box(cell, layout, layer, x0, y0, x1, y1):
@@ -19,7 +20,14 @@ def transistor(cell, layout, x, gate, width=2.0):
     box(cell, layout, POLY, x - 0.25, -0.5, x + 0.25, width + 1.0)
     box(cell, layout, LICON, x - 0.085, width + 0.665, x + 0.085, width + 0.835)
     box(cell, layout, LI, x - 0.2, width + 0.55, x + 0.2, width + 0.95)
-    cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(gate, db.DTrans(x, width + 0.75)))
+    cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(gate, db.DTrans(db.DVector(x, width + 0.75))))
+
+
+def drain(cell, layout, x, net, width=2.0):
+    """A contact on the diffusion right of the gate at x, labelled with its net."""
+    box(cell, layout, LICON, x + 0.515, width / 2 - 0.085, x + 0.685, width / 2 + 0.085)
+    box(cell, layout, LI, x + 0.45, width / 2 - 0.2, x + 0.75, width / 2 + 0.2)
+    cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(x + 0.6, width / 2))))
 
 
 def cut(cell, layout, layer, x, y, size):
@@ -35,6 +43,30 @@ def pair_case(devices):
     for x, gate, width in devices:
         transistor(cell, layout, x, gate, width)
     box(cell, layout, NWELL, -3, -3, 15, 8)
+    return layout
+
+
+def nmos_case(devices):
+    """NMOS with one gate net, told apart by the net on the drain."""
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    for x, net in devices:
+        transistor(cell, layout, x, "NG")
+        drain(cell, layout, x, net)
+    return layout
+
+
+def mim_case(plates):
+    """4 um top plates on one met3 bottom plate, each joined by a via3 cut to a
+    met4 patch labelled with its net."""
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    box(cell, layout, MET3, -1, -1, max(x for x, _ in plates) + 5, 5)
+    for x, net in plates:
+        box(cell, layout, CAPM, x, 0, x + 4, 4)
+        box(cell, layout, VIA3, x + 1.9, 1.9, x + 2.1, 2.1)
+        box(cell, layout, MET4, x + 1, 1, x + 3, 3)
+        cell.shapes(layout.layer(*MET4_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(x + 2, 2))))
     return layout
 
 
@@ -54,6 +86,14 @@ CASES = {
     "pair_weighted": lambda: pair_case([(0, "INP", 2), (6, "INP", 4), (3, "INN", 2)]),
     # ABBA: both centroids at 4.5 um
     "pair_common": lambda: pair_case([(0, "INP", 2), (3, "INN", 2), (6, "INN", 2), (9, "INP", 2)]),
+    # NG and VBP drains on devices 3 um apart, in both orders
+    "beta_apart": lambda: nmos_case([(0, "NG"), (3, "VBP")]),
+    "beta_apart_swapped": lambda: nmos_case([(0, "VBP"), (3, "NG")]),
+    # GP and GN plates with centres 6 um apart, in both orders, on one bottom plate
+    "mim_apart": lambda: mim_case([(0, "GP"), (6, "GN")]),
+    "mim_apart_swapped": lambda: mim_case([(0, "GN"), (6, "GP")]),
+    # ABBA: both centroids at 9.5 um
+    "mim_common": lambda: mim_case([(0, "GP"), (5, "GN"), (10, "GN"), (15, "GP")]),
     # via1 and via2 in pairs 0.17 and 0.45 um apart, edge to edge
     "cuts_paired": lambda: cuts_case([(VIA1, 0, 0), (VIA1, 0.32, 0), (VIA2, 3, 0), (VIA2, 3, 0.65)]),
     # one via1 cut alone at (5, 5), the others paired
