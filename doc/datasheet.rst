@@ -320,15 +320,15 @@ current and the output's peak-to-peak.
    * - rising threshold (V)
      - 1.113 (0.62 VDD)
      - 1.021 (0.63 VDD)
-     - 1.187 (0.60 VDD)
+     - 1.186 (0.60 VDD)
    * - falling threshold (V)
-     - 0.712 (0.40 VDD)
+     - 0.711 (0.40 VDD)
      - 0.576 (0.36 VDD)
      - 0.842 (0.43 VDD)
    * - hysteresis (mV)
      - 402
-     - 446
-     - 345
+     - 445
+     - 344
    * - current into RANGE held high (nA)
      - 84.3
      - 69.8
@@ -338,13 +338,13 @@ current and the output's peak-to-peak.
      - 0.23
      - 0.52
    * - transimpedance against the selected range's own resistor, worst step (%)
-     - -0.015
-     - -0.022
+     - -0.013
+     - -0.021
      - -0.011
    * - output peak-to-peak with no input, worst step (mV)
-     - 0.14
-     - 0.054
-     - 0.010
+     - under 0.0001
+     - under 0.0001
+     - under 0.0001
 
 Every step selects one range within 1% of its own resistor, and neither the
 staircase nor the ramps show an extra crossing or an oscillation. The pull-down
