@@ -24,6 +24,18 @@ xfb vdd 0 feedback_in in vcm out range fw_feedback
 cload out 0 10p
 rload out 0 1meg
 
+* a second feedback network with every port and both range nodes held, so that
+* IN's admittance reads its own capacitance and its wiring coupling
+vcap_vdd cap_vdd 0 dc {vdd}
+vcap_in cap_in 0 dc 0.5 ac 0
+vcap_amp_out cap_amp_out 0 dc 0.5
+vcap_vcm cap_vcm 0 dc 0.5
+vcap_out cap_out 0 dc 0.5
+vcap_range cap_range 0 dc {high_range*vdd}
+xcap cap_vdd 0 cap_amp_out cap_in cap_vcm cap_out cap_range fw_feedback
+vcap_nh xcap.nh 0 dc 0.5
+vcap_nl xcap.nl 0 dc 0.5
+
 .control
 * amplifier idle current, once the ramp has settled
 save i(vdd)
@@ -63,5 +75,20 @@ let phase_margin_deg = 180 + crossover_phase_deg
 let crossover_khz = crossover_hz/1e3
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_khz = $&crossover_khz"
+
+* IN's capacitance and coupling at 1 kHz, where each strip of the feedback
+* resistors is short against its own body capacitance
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter vcap_in acmag=1
+save i(vcap_in) i(vcap_out) i(vcap_amp_out)
+ac lin 1 1k 1k
+let omega = 2*pi*1e3
+let in_pf = -imag(i(vcap_in))/omega*1e12
+let in_to_out_ff = imag(i(vcap_out))/omega*1e15
+let in_to_amp_out_ff = imag(i(vcap_amp_out))/omega*1e15
+echo "in_capacitance_pf = $&in_pf"
+echo "in_to_out_ff = $&in_to_out_ff"
+echo "in_to_amp_out_ff = $&in_to_amp_out_ff"
 .endc
 .end
