@@ -101,11 +101,12 @@ doc/design_notes.rst the review cases and every failure met.
 
 `make` writes the leaf netlists from the schematics and runs the field-mill
 transient at tt, which prints the output peak (peak_mv) in both ranges.
-`make layout` draws the core into build/layout/fw_input_stage.gds.
-`make check` writes the netlists, draws the core, runs the project's own tests
-and then both sign-off configurations. CI runs `.ci/run`, which installs what
+`make layout` runs every leaf's layout script into build/layout/CELL.gds.
+`make check` writes the netlists, draws the layouts, runs the project's own
+tests and then every sign-off configuration in signoff/. CI runs `.ci/run`, which installs what
 is missing and calls `make check`, and prints signoff/pending. A whole CI run
-took 90 s on this machine (8 cores), from a clean clone with an empty HOME. `make crossings`,
+took 13 min on this machine (8 cores, shared with other work during the run),
+from a clean clone with an empty HOME. `make crossings`,
 `make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
 `make range-change` and `make range-pin` write the records, and `make plots`
 draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
