@@ -1,6 +1,6 @@
 """Layout checks that the kit's decks do not make.
 
-    layout_check.py cuts GDS              no via1, via2 or via3 cut stands alone
+    layout_check.py cuts GDS              no via1, via2, via3 or via4 cut stands alone
     layout_check.py centroid GDS [GROUP]  the matched groups of the top cell share their centroids
 
 Exit status 0 when the check passes, 1 when it fails, 2 when it can't run.
@@ -26,12 +26,15 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-CUT_LAYERS = ("via1", "via2", "via3")
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+CUT_LAYERS = ("via1", "via2", "via3", "via4")
 
-LONE_DISTANCE_UM = 0.5
+# edge to edge; via4's own spacing rule is 0.8 um
+LONE_DISTANCE_UM = {"via1": 0.5, "via2": 0.5, "via3": 0.5, "via4": 1.0}
 CENTROID_LIMIT_UM = 0.5
 
 # each matched group of a leaf: the leaf, the kind of device, the nets that
@@ -77,12 +80,12 @@ def region(layout, top, name):
 
 
 def lone_cuts(path):
-    """Every cut with no other cut of its layer within LONE_DISTANCE_UM, edge to edge."""
+    """Every cut with no other cut of its layer within its LONE_DISTANCE_UM, edge to edge."""
     layout, top = read(path)
-    reach = round(LONE_DISTANCE_UM / 2 / layout.dbu)
     counts = {}
     lone = []
     for name in CUT_LAYERS:
+        reach = round(LONE_DISTANCE_UM[name] / 2 / layout.dbu)
         cuts = region(layout, top, name)
         cuts.merged_semantics = False
         counts[name] = cuts.count()
@@ -148,6 +151,8 @@ def devices(path):
         l2n.connect(layer[below], layer[above])
     l2n.connect(layer["met3"], metal_cuts)
     l2n.connect(metal_cuts, layer["met4"])
+    l2n.connect(layer["met4"], layer["via4"])
+    l2n.connect(layer["via4"], layer["met5"])
     l2n.connect(layer["capm"], plate_cuts)
     l2n.connect(plate_cuts, layer["met4"])
     for piece in (layer["poly"], sources["PMOS"], sources["NMOS"], ntap, ptap):

@@ -12,9 +12,13 @@ LAYERS = [
     (68, 20, 0x1e88e5, 1),   # metal1
     (69, 20, 0xd81b60, 1),   # metal2
     (70, 20, 0xfb8c00, 0),   # metal3
+    (89, 44, 0x8e24aa, 5),   # MIM top plate
+    (71, 20, 0x00897b, 1),   # metal4
+    (72, 20, 0x5e35b1, 1),   # metal5
     (68, 5, 0x000000, 1),    # metal1 labels
     (69, 5, 0x000000, 1),    # metal2 labels
     (70, 5, 0x000000, 1),    # metal3 labels
+    (71, 5, 0x000000, 1),    # metal4 labels
 ]
 
 

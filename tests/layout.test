@@ -119,6 +119,12 @@ test cuts_lone_fails {one via1 cut alone is found where it lies} -body {
         [regexp -line {^lone via1 at \(5\.075, 5\.075\)$} $output]
 } -result {1 1 1}
 
+test cuts_upper_layers {paired via3 and via4 cuts pass and a lone via4 cut is found where it lies} -body {
+    lassign [layout::test::run cuts [file join $layout::test::cases cuts_upper.gds]] code output
+    list $code [regexp -line {^via4 cuts = 3$} $output] [regexp -line {^lone cuts = 1$} $output] \
+        [regexp -line {^lone via4 at \(10\.400, 10\.400\)$} $output]
+} -result {1 1 1 1}
+
 test cuts_far_fail {two via2 cuts 0.55 um apart are both alone} -body {
     lassign [layout::test::run cuts [file join $layout::test::cases cuts_far.gds]] code output
     list $code [regexp -line {^lone cuts = 2$} $output]
@@ -157,3 +163,21 @@ test core_order_swapped_fails {the planted patch M1 M1 M2 M2 fails the centroid 
     list $code [expr {[layout::test::apart $output pair] > 0.5}] \
         [expr {[layout::test::apart $output "sinks upper"] <= 0.5}]
 } -result {1 1 1}
+
+# the drawn output stage
+
+test output_stage_passes {the output stage has no lone cut and the Miller capacitors share their centroid} -body {
+    set gds [layout::test::draw output_stage {} fw_output_stage]
+    lassign [layout::test::run cuts $gds] cuts_code cuts_output
+    lassign [layout::test::run centroid $gds] centroid_code centroid_output
+    puts $cuts_output
+    puts $centroid_output
+    list $cuts_code $centroid_code [expr {[layout::test::apart $centroid_output miller] <= 0.5}]
+} -result {0 0 1}
+
+test output_stage_order_swapped_fails {the planted patch CC2 CC1 CC2 CC1 fails the centroid check} -body {
+    set gds [layout::test::draw miller_swapped miller_order_swapped.patch fw_output_stage]
+    lassign [layout::test::run centroid $gds] code output
+    puts $output
+    list $code [expr {[layout::test::apart $output miller] > 0.5}]
+} -result {1 1}

@@ -8,6 +8,7 @@ import klayout.db as db
 NWELL, DIFF, POLY, LICON, LI, LI_LABEL = (64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 5)
 VIA1, VIA2, MET1, MET2, MET3 = (68, 44), (69, 44), (68, 20), (69, 20), (70, 20)
 VIA3, MET4, MET4_LABEL, CAPM = (70, 44), (71, 20), (71, 5), (89, 44)
+VIA4, MET5 = (71, 44), (72, 20)
 
 
 def box(cell, layout, layer, x0, y0, x1, y1):
@@ -32,7 +33,7 @@ def drain(cell, layout, x, net, width=2.0):
 
 def cut(cell, layout, layer, x, y, size):
     box(cell, layout, layer, x, y, x + size, y + size)
-    below, above = {VIA1: (MET1, MET2), VIA2: (MET2, MET3)}[layer]
+    below, above = {VIA1: (MET1, MET2), VIA2: (MET2, MET3), VIA3: (MET3, MET4), VIA4: (MET4, MET5)}[layer]
     for metal in (below, above):
         box(cell, layout, metal, x - 0.1, y - 0.1, x + size + 0.1, y + size + 0.1)
 
@@ -74,7 +75,7 @@ def cuts_case(cuts):
     layout = db.Layout()
     cell = layout.create_cell("case")
     for layer, x, y in cuts:
-        cut(cell, layout, layer, x, y, 0.15 if layer == VIA1 else 0.2)
+        cut(cell, layout, layer, x, y, {VIA1: 0.15, VIA4: 0.8}.get(layer, 0.2))
     return layout
 
 
@@ -98,6 +99,9 @@ CASES = {
     "cuts_paired": lambda: cuts_case([(VIA1, 0, 0), (VIA1, 0.32, 0), (VIA2, 3, 0), (VIA2, 3, 0.65)]),
     # one via1 cut alone at (5, 5), the others paired
     "cuts_lone": lambda: cuts_case([(VIA1, 0, 0), (VIA1, 0.32, 0), (VIA1, 5, 5)]),
+    # two via3 cuts 0.2 um apart and two via4 cuts 0.8 um apart, edge to edge,
+    # and one via4 cut alone at (10, 10)
+    "cuts_upper": lambda: cuts_case([(VIA3, 0, 0), (VIA3, 0.4, 0), (VIA4, 3, 0), (VIA4, 4.6, 0), (VIA4, 10, 10)]),
     # two via2 cuts 0.55 um apart, edge to edge: both alone
     "cuts_far": lambda: cuts_case([(VIA2, 0, 0), (VIA2, 0.75, 0)]),
 }
