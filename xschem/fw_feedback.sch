@@ -74,7 +74,6 @@ from an idle node} 1440 1010 0 0 0.16 0.16 {layer=13}
 T {carries the low half, kept narrow
 because its drain junction leaks
 from an idle node} 1770 1010 0 0 0.16 0.16 {layer=13}
-T {wire estimates, inner nets} 40 -280 0 0 0.3 0.3 {}
 T {RANGE input} -1740 330 0 0 0.3 0.3 {}
 T {pull-down, 40 in series at 0.42/17 (680 um): under 0.2 uA from a RANGE held
 high at every corner and at ff, 1.98 V, -40 C, yet a floating pad settles within
@@ -218,12 +217,6 @@ N 780 880 780 920 {lab=VSS}
 N 1110 880 1110 920 {lab=VSS}
 N 1470 880 1470 920 {lab=VSS}
 N 1800 880 1800 920 {lab=VSS}
-N 100 -200 100 -180 {lab=NH}
-N 220 -200 220 -180 {lab=NL}
-N 100 -120 100 -100 {lab=VSS}
-N 220 -120 220 -100 {lab=VSS}
-N 80 -100 100 -100 {lab=VSS}
-N 100 -100 220 -100 {lab=VSS}
 N 1100 330 1140 330 {lab=NH}
 N 1170 350 1710 350 {lab=VSS}
 N 1740 330 1740 410 {}
@@ -324,11 +317,6 @@ C {lab_pin.sym} 780 880 3 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1110 880 3 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1470 880 3 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 880 3 1 {name=l38 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 -150 0 0 {name=CWNH value=20f}
-C {capa.sym} 220 -150 0 0 {name=CWNL value=20f}
-C {lab_pin.sym} 100 -200 0 0 {name=l42 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 220 -200 0 0 {name=l43 sig_type=std_logic lab=NL}
-C {lab_pin.sym} 80 -100 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1170 330 3 0 {name=RHI1 W=0.35 L=200.05 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1230 330 3 0 {name=RHI2 W=0.35 L=200.05 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1290 330 3 0 {name=RHI3 W=0.35 L=200.05 model=res_high_po spiceprefix=X mult=1}
