@@ -26,10 +26,7 @@ proc place {name x y} {
     set dy [expr {$y - $y0}]
     if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um}
     if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um}
-    select cell $name
-    set bbox [lmap value [box values] {magic::i2u $value}]
     select clear
-    return $bbox
 }
 
 # feedback resistors
@@ -82,11 +79,9 @@ set mimtop [expr {$mimbottom + $clotall}]
 set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 1.3}]]
 set guardstrap [list [expr {$mimtop + 1.6}] [expr {$mimtop + 2.1}]]
 set rfbottom [expr {$mimtop + 2.5}]
-set rflength [expr {$rfy1 - $rfy0}]
+set rfend [expr {$rfy1 - $rfy0}]
 set rfwidth [expr {$rfx1 - $rfx0}]
-set rftop [expr {$rfbottom + $rfwidth}]
-set height [expr {$rftop + 1.5}]
-set rfend $rflength
+set height [expr {$rfbottom + $rfwidth + 1.5}]
 
 load fw_feedback
 box values 0 [grid $rfbottom]um 0 [grid $rfbottom]um
@@ -197,7 +192,9 @@ foreach net {NH NL} k {22 1} {
 # switches
 # one row for each T-switch: the two p gates of a switch in one row of
 # fingers, the two n gates beside it, then the shunt to VCM; tracks for the
-# midpoint, the node and the far side at three heights in every row
+# midpoint, the node and the far side at three heights in every row. Each
+# row of fingers begins and ends on the midpoint, with a dummy finger on it
+# at each end
 
 set rows {
     losense  {NL_S net4 OUT RANGE_BUF RANGE_INV 18 6}
@@ -219,28 +216,29 @@ foreach {row spec} $rows {
     set x [expr {$shuntright - 1.58}]
     device $shunt $x $y nfet_01v8 w 1 l 0.15 nf 1 topc 1 botc 0
     set n ${row}n
-    set x [expr {$x - 0.5 - 1.14 - 2 * $nfingers * 0.48}]
-    device $n $x $y nfet_01v8_lvt w 5 l 0.15 nf [expr {2 * $nfingers}] topc 1 botc 0
+    set x [expr {$x - 0.5 - 1.14 - (2 * $nfingers + 2) * 0.48}]
+    device $n $x $y nfet_01v8_lvt w 5 l 0.15 nf [expr {2 * $nfingers + 2}] topc 1 botc 0
     set p ${row}p
-    set x [expr {$x - 1.0 - 1.14 - 2 * $pfingers * 0.64}]
-    device $p $x $y pfet_01v8_lvt w 5 l 0.35 nf [expr {2 * $pfingers}] topc 1 botc 0
+    set x [expr {$x - 1.0 - 1.14 - (2 * $pfingers + 2) * 0.64}]
+    device $p $x $y pfet_01v8_lvt w 5 l 0.35 nf [expr {2 * $pfingers + 2}] topc 1 botc 0
     set leftmost [expr {min($leftmost, $x)}]
 
     foreach name [list $p $n] count [list $pfingers $nfingers] {
-        set nets {}
+        set nets [list $mid]
         foreach half [list $node $far] {
             for {set j 0} {$j < $count / 2} {incr j} {lappend nets $mid $half}
         }
-        lappend nets $mid
+        lappend nets $mid $mid
         straps $name $nets $track 0.5
     }
 
     # each track runs on through the row; node and far side out to their lines
-    hwire m2 [dict get $track $mid] [column $p 0] [column $n [expr {2 * $nfingers}]] 0.5
-    hwire m2 [dict get $track $node] [column $p 1] [dict get $lines $node] 0.5
+    set nlast [expr {2 * $nfingers + 2}]
+    hwire m2 [dict get $track $mid] [column $p 0] [column $n $nlast] 0.5
+    hwire m2 [dict get $track $node] [column $p 2] [dict get $lines $node] 0.5
     via via2 [dict get $lines $node] [dict get $track $node] 1 2
     set line [expr {$far eq "OUT" ? $out : $amp}]
-    hwire m2 [dict get $track $far] [column $p [expr {$pfingers + 1}]] $line 0.5
+    hwire m2 [dict get $track $far] [column $p [expr {$pfingers + 2}]] $line 0.5
     via via2 $line [dict get $track $far] 1 2
 
     # the n ring onto the shunt's ring
@@ -248,7 +246,7 @@ foreach {row spec} $rows {
 
     # midpoint onto the shunt's drain
     set sy [expr {$y + 0.975}]
-    set x [column $n [expr {2 * $nfingers}]]
+    set x [column $n $nlast]
     via via1 [column $shunt 0] $sy 1 2
     hwire m2 $sy $x [column $shunt 0] 0.26
     vwire m2 $x $sy [dict get $track $mid] 0.26
@@ -263,18 +261,27 @@ foreach {row spec} $rows {
     via via2 [dict get $rightlines $pgate] $gy 1 2
 
     # p gates along the top, to the left
-    set gy [gatebar $p top 0 [expr {2 * $pfingers - 1}]]
-    pad [finger $p 0] $gy
-    set gates($row) [list $pgate $gy]
+    set last [expr {2 * $pfingers}]
+    set gy [gatebar $p top 1 $last]
+    tiesource $p [list 0 [expr {$last + 1}]]
+    pad [finger $p 1] $gy
+    set gates($row) [list $pgate $gy [finger $p 1]]
 
-    # n gates alternate between the upper and lower edge: both bars, joined at
-    # the first finger, then to the right
-    set last [expr {2 * $nfingers - 1}]
+    # n gates alternate between the upper and lower edge: both bars, joined
+    # over the second finger, then to the right; the dummies' contacts, first
+    # on the lower edge and last on the upper, go to their end columns
+    set last [expr {2 * $nfingers + 1}]
     set upper [expr {[get $n y1] - 0.51}]
     set lower [expr {[get $n y0] + 0.51}]
-    rect m1 [expr {[finger $n 0] - 0.145}] [expr {$upper - 0.115}] [expr {[finger $n $last] + 0.145}] [expr {$upper + 0.115}]
-    rect m1 [expr {[finger $n 0] - 0.145}] [expr {$lower - 0.115}] [expr {[finger $n [expr {$last - 1}]] + 0.145}] [expr {$lower + 0.115}]
-    set x [finger $n 0]
+    rect m1 [expr {[finger $n 1] - 0.145}] [expr {$upper - 0.115}] [expr {[finger $n [expr {$last - 2}]] + 0.145}] [expr {$upper + 0.115}]
+    rect m1 [expr {[finger $n 2] - 0.145}] [expr {$lower - 0.115}] [expr {[finger $n [expr {$last - 1}]] + 0.145}] [expr {$lower + 0.115}]
+    foreach k [list 0 $last] j [list 0 $nlast] level [list $lower $upper] {
+        set edge [column $n $j]
+        rect m1 [expr {min($edge, [finger $n $k]) - 0.115}] [expr {$level - 0.115}] \
+            [expr {max($edge, [finger $n $k]) + 0.115}] [expr {$level + 0.115}]
+        vwire m1 $edge $level [expr {[get $n y0] + 3}] 0.23
+    }
+    set x [finger $n 2]
     foreach level [list $upper $lower] {
         pad $x $level
         via via2 $x $level 2 1
@@ -291,7 +298,7 @@ foreach {row spec} $rows {
 
 # lines on the right of the rows
 foreach {net from to} [list \
-        VCM 0 [expr {[dict get $rowtrack(hisense) net2] - 0.6}] \
+        VCM 0.15 [expr {[dict get $rowtrack(hisense) net2] - 0.6}] \
         RANGE_INV 0.4 [expr {$rowtop(hisense) - 0.5}] \
         RANGE_BUF 1.0 [expr {$rowtop(hisense) - 0.5}]] {
     vwire m3 [dict get $rightlines $net] $from $to 0.3
@@ -312,8 +319,8 @@ foreach row {losense loforce hiforce hisense} {
     via via1 [get $p x0] $ry 1 2
     hwire m2 $ry [get $p x0] [dict get $leftlines VDD] 0.26
     via via2 [dict get $leftlines VDD] $ry 1 2
-    lassign $gates($row) net gy
-    hwire m2 $gy [finger $p 0] [dict get $leftlines $net] 0.26
+    lassign $gates($row) net gy gx
+    hwire m2 $gy $gx [dict get $leftlines $net] 0.26
     via via2 [dict get $leftlines $net] $gy 1 2
 }
 foreach {net level} {RANGE_INV 0.4 RANGE_BUF 1.0 VDD 1.6} {
@@ -381,7 +388,7 @@ rect m1 [get $last x0] [expr {$y - 0.21}] [column $last 0] [expr {$y + 0.21}]
 
 # gates on VDD through a second-metal spine in each column
 set spine [expr {$pdtop + 0.5}]
-foreach first {0 20} {
+foreach first [list 0 $pdrows] {
     set x [finger pd$first 0]
     for {set i $first} {$i < $first + $pdrows} {incr i} {
         pad $x [expr {[get pd$i y1] - 0.51}]
@@ -526,14 +533,14 @@ rect m3 0 [expr {$y - 0.165}] [dict get $west RANGE] [expr {$y + 0.165}]
 pin RANGE m3 0 [expr {$y - 0.165}] 0.6 [expr {$y + 0.165}]
 set y [dict get $rowtrack(loforce) AMP_OUT]
 via via3 $amp $y 1 2
-hwire m4 $y $amp $width 0.6
+hwire m4 $y $amp [expr {$width - 0.3}] 0.6
 pin AMP_OUT m4 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 set y [dict get $rowtrack(losense) OUT]
-hwire m3 $y $out $width 0.3
+hwire m3 $y $out [expr {$width - 0.15}] 0.3
 pin OUT m3 [expr {$width - 0.6}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 pin VCM m3 [expr {[dict get $rightlines VCM] - 0.15}] 0 [expr {[dict get $rightlines VCM] + 0.15}] 0.6
 
-# inner nets named for the layout checks
+# inner nets named
 foreach net {NH NL} {tag $net m2 [expr {[dict get $lines ${net}_F] - 0.4}] $headline($net)}
 
 gds write build/layout/fw_feedback.gds
