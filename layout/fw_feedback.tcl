@@ -203,8 +203,9 @@ set rows {
     hisense  {NH_S net2 OUT RANGE_INV RANGE_BUF 18 6}
 }
 set shuntright [expr {$inline - 0.2}]
-set rightlines [dict create VCM [expr {$shuntright + 0.8}] RANGE_BUF [expr {$shuntright + 1.8}] \
-    RANGE_INV [expr {$shuntright + 2.8}]]
+# VCM, quiet, stands between the gate lines and the node lines
+set rightlines [dict create RANGE_BUF [expr {$shuntright + 0.8}] RANGE_INV [expr {$shuntright + 1.8}] \
+    VCM [expr {$shuntright + 2.8}]]
 set y 3.2
 set leftmost $shuntright
 foreach {row spec} $rows {
