@@ -181,3 +181,12 @@ test output_stage_order_swapped_fails {the planted patch CC2 CC1 CC2 CC1 fails t
     puts $output
     list $code [expr {[layout::test::apart $output miller] > 0.5}]
 } -result {1 1}
+
+# the drawn feedback network, which has no matched group of its own
+
+test feedback_passes {the feedback network has no lone cut} -body {
+    set gds [layout::test::draw feedback {} fw_feedback]
+    lassign [layout::test::run cuts $gds] code output
+    puts $output
+    list $code [regexp -line {^lone cuts = 0$} $output]
+} -result {0 1}
