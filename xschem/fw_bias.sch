@@ -17,7 +17,8 @@ T {pull-up, see MS3} 32 286 0 0 0.16 0.16 {layer=13}
 T {four long devices hold the
 pull-up under 0.3 uA at ff_hot} 32 384 0 0 0.16 0.16 {layer=13}
 T {holds SX near VSS once NG
-rises (3 mV at tt)} 8 506 0 1 0.16 0.16 {layer=13}
+rises (3 mV at tt); two 10 um
+fingers, source at both ends} 8 506 0 1 0.16 0.16 {layer=13}
 T {pulls VBP down while
 the core is off} 192 286 0 0 0.16 0.16 {layer=13}
 T {unit current source,
@@ -27,9 +28,14 @@ inversion at 2 uA} 408 386 0 1 0.16 0.16 {layer=13}
 T {unit diode giving VBP} 572 86 0 0 0.16 0.16 {layer=13}
 T {8 times MN1, ln 8 sets
 78 mV across RB} 572 386 0 0 0.16 0.16 {layer=13}
-T {about 39 kohm, 2 uA at tt,
+T {RB, four equal strips,
+each 9.76 um long, so
+that with their 0.96 kohm
+heads they give 41.77
+kohm at tt like one 42 um
+strip; 2 uA at tt, the
 same poly as RF so GBW
-tracks RF} 592 456 0 0 0.16 0.16 {layer=13}
+tracks RF} 310 500 0 0 0.16 0.16 {layer=13}
 T {half unit, 1 uA} 772 86 0 0 0.16 0.16 {layer=13}
 T {long diode puts the folding
 nodes near 0.3 V at tt} 772 506 0 0 0.16 0.16 {layer=13}
@@ -64,15 +70,15 @@ N 760 0 940 0 {lab=VDD}
 N 940 0 1120 0 {lab=VDD}
 N 1120 0 1300 0 {lab=VDD}
 N 1300 0 1480 0 {lab=VDD}
-N -140 540 20 540 {lab=VSS}
-N 20 540 420 540 {lab=VSS}
-N 420 540 560 540 {lab=VSS}
-N 560 540 580 540 {lab=VSS}
-N 580 540 760 540 {lab=VSS}
-N 760 540 940 540 {lab=VSS}
-N 940 540 1120 540 {lab=VSS}
-N 1120 540 1300 540 {lab=VSS}
-N 1300 540 1480 540 {lab=VSS}
+N -140 660 20 660 {lab=VSS}
+N 20 660 420 660 {lab=VSS}
+N 420 660 560 660 {lab=VSS}
+N 560 660 580 660 {lab=VSS}
+N 580 660 760 660 {lab=VSS}
+N 760 660 940 660 {lab=VSS}
+N 940 660 1120 660 {lab=VSS}
+N 1120 660 1300 660 {lab=VSS}
+N 1300 660 1480 660 {lab=VSS}
 N 20 0 20 30 {lab=VDD}
 N 20 90 20 130 {}
 N 20 190 20 230 {}
@@ -83,7 +89,7 @@ N 20 430 70 430 {lab=SX}
 N 70 430 120 430 {lab=SX}
 N 120 260 120 430 {lab=SX}
 N 120 260 140 260 {lab=SX}
-N 20 510 20 540 {lab=VSS}
+N 20 510 20 660 {lab=VSS}
 N -40 60 -20 60 {lab=VSS}
 N -40 160 -20 160 {lab=VSS}
 N -40 260 -20 260 {lab=VSS}
@@ -115,10 +121,8 @@ N 420 310 420 330 {lab=NG}
 N 460 310 460 360 {lab=NG}
 N 420 310 460 310 {lab=NG}
 N 460 360 520 360 {lab=NG}
-N 420 390 420 540 {lab=VSS}
-N 560 390 560 450 {}
-N 560 510 560 540 {lab=VSS}
-N 580 480 580 540 {lab=VSS}
+N 420 390 420 660 {lab=VSS}
+N 560 630 560 660 {lab=VSS}
 N 360 60 420 60 {lab=VDD}
 N 560 60 620 60 {lab=VDD}
 N 360 360 420 360 {lab=VSS}
@@ -133,7 +137,7 @@ N 760 200 760 430 {lab=VBNC}
 N 760 430 760 450 {lab=VBNC}
 N 720 430 720 480 {lab=VBNC}
 N 720 430 760 430 {lab=VBNC}
-N 760 510 760 540 {lab=VSS}
+N 760 510 760 660 {lab=VSS}
 N 760 200 800 200 {lab=VBNC}
 N 760 60 820 60 {lab=VDD}
 N 760 480 820 480 {lab=VSS}
@@ -148,7 +152,7 @@ N 940 390 940 430 {}
 N 940 430 940 450 {}
 N 900 430 900 480 {}
 N 900 430 940 430 {}
-N 940 510 940 540 {lab=VSS}
+N 940 510 940 660 {lab=VSS}
 N 940 200 980 200 {lab=VABN}
 N 940 60 1000 60 {lab=VDD}
 N 940 360 1000 360 {lab=VSS}
@@ -162,7 +166,7 @@ N 1080 310 1080 360 {lab=VBN}
 N 1080 310 1120 310 {lab=VBN}
 N 1080 360 1080 480 {lab=VBN}
 N 1120 390 1120 450 {}
-N 1120 510 1120 540 {lab=VSS}
+N 1120 510 1120 660 {lab=VSS}
 N 1120 310 1260 310 {lab=VBN}
 N 1120 200 1160 200 {lab=VBN}
 N 1120 60 1180 60 {lab=VDD}
@@ -178,7 +182,7 @@ N 1260 310 1260 360 {lab=VBN}
 N 1260 360 1260 480 {lab=VBN}
 N 1260 310 1440 310 {lab=VBN}
 N 1300 390 1300 450 {}
-N 1300 510 1300 540 {lab=VSS}
+N 1300 510 1300 660 {lab=VSS}
 N 1300 200 1340 200 {lab=VBPC}
 N 1300 60 1360 60 {lab=VDD}
 N 1300 360 1360 360 {lab=VSS}
@@ -196,7 +200,7 @@ N 1480 240 1480 330 {lab=VABP}
 N 1440 310 1440 360 {lab=VBN}
 N 1440 360 1440 480 {lab=VBN}
 N 1480 390 1480 450 {}
-N 1480 510 1480 540 {lab=VSS}
+N 1480 510 1480 660 {lab=VSS}
 N 1480 160 1600 160 {}
 N 1600 110 1600 160 {}
 N 1480 110 1600 110 {}
@@ -205,7 +209,7 @@ N 1480 60 1540 60 {lab=VDD}
 N 1480 360 1540 360 {lab=VSS}
 N 1480 480 1540 480 {lab=VSS}
 C {iopin.sym} -140 0 0 1 {name=p1 lab=VDD sim_pinnumber=1}
-C {iopin.sym} -140 540 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {iopin.sym} -140 660 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {opin.sym} 600 200 0 0 {name=p3 lab=VBP sim_pinnumber=3}
 C {opin.sym} 1340 200 0 0 {name=p4 lab=VBPC sim_pinnumber=4}
 C {opin.sym} 800 200 0 0 {name=p5 lab=VBNC sim_pinnumber=5}
@@ -216,7 +220,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MS6 L=15 W=0.42 nf=1 mult=1 ad="'i
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MS5 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MS4 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MS3 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 1 {name=MS2 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 1 {name=MS2 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 160 260 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 60 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 160 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -236,7 +240,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 60 0 1 {name=MP1 L=2 W=20 nf=2 mult=1 ad=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 60 0 0 {name=MP2 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 360 0 1 {name=MN1 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 540 360 0 0 {name=MN2 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 560 480 2 0 {name=RB W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 60 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 360 0 0 {name=l17 sig_type=std_logic lab=VSS}
@@ -270,3 +273,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=MA7 L=20 W=48 nf=4 mult=1 
 C {lab_pin.sym} 1540 60 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 480 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 420 2 0 {name=RB1 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 420 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 480 2 0 {name=RB2 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 480 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 540 2 0 {name=RB3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 540 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 600 2 0 {name=RB4 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 600 0 1 {name=l43 sig_type=std_logic lab=VSS}
