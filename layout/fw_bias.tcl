@@ -4,6 +4,10 @@ source [file join [file dirname [info script]] procs.tcl]
 
 load fw_bias
 
+# the cell's lower edge, under the VSS rail, and the end of a riser there
+set bottom -0.6
+set reach [expr {$bottom + 0.2}]
+
 # a metal1 to metal3 riser: a stack at the start, a via2 at every landing;
 # upright cuts where the start is a column beside a ring
 proc riser {x y0 y1 {landings {}} {upright 0}} {
@@ -35,16 +39,14 @@ proc columns {nets net} {
 # ring metal joining two devices across the gap between them
 proc bridge {x0 x1 y0 y1} {rect m1 $x0 $y0 $x1 $y1}
 
-# sink stacks
+# long-channel stacks of VBN, VABP and VBPC
 # units VSS MID DRAIN MID VSS, a dummy finger on VSS at each end of the row;
 # every gate is on VBN
 
 proc stackrow {name x y units} {
-    global stacknets
     set nf [expr {4 * [llength $units] + 2}]
     device $name $x $y nfet_01v8_lvt w 12 l 20 nf $nf topc 1 botc 0
     set nets [unitnets VSS $units]
-    set stacknets($name) $nets
     ground $name [columns $nets VSS]
     gatebar $name top 1 [expr {$nf - 2}]
     tiegate $name top [list 0 [expr {$nf - 1}]]
@@ -129,7 +131,7 @@ hwire m2 $ngbar [expr {([get beta0 x0] + [get beta0 x1]) / 2}] [expr {([get beta
 # alternating ends
 
 set rbleft [expr {$betaright + 0.5}]
-device rb $rbleft $yC res_high_po_0p35 w 0.35 l 9.76 nx 6
+device rb $rbleft $yC res_high_po_0p35 w 0.35 l 9.775 nx 6
 bridge $betaright $rbleft $yC [expr {$yC + 1}]
 bridge $rbleft [get rb x1] [get stackvabp y1] $yC
 proc strip {s} {expr {$::rbleft + 0.74 + 0.83 * $s}}
@@ -177,7 +179,7 @@ set vbprisers [list [column mirror 1] [column mirror 5]]
 set ngrisers [list [finger mirror 2] [finger mirror 3]]
 foreach x $vbprisers {
     stack $x [bar mirror top]
-    vwire m3 $x -1 [bar mirror top]
+    vwire m3 $x $reach [bar mirror top]
     foreach y [list $vbp $vbpbeta] {via via2 $x $y}
 }
 foreach x $ngrisers {
@@ -228,13 +230,12 @@ ground ms2 {0 2}
 gatebar ms2 top 0 1
 
 foreach name {mn4 ms1 ms2} {
-    bridge [get $name x0] [get $name x1] [expr {$yC + 13.26}] $yD
+    bridge [get $name x0] [get $name x1] [get stackvbpc y1] $yD
 }
 
 # class-AB replicas at the right end: MA1 above RB, MA2 in its own well on
 # net8, MA5 and MA4 beside it
-set x [expr {[get rb x0]}]
-device ma1 $x [expr {$yD + 2}] pfet_01v8_lvt w 8 l 2 nf 1 topc 1 botc 0
+device ma1 [get rb x0] [expr {$yD + 2}] pfet_01v8_lvt w 8 l 2 nf 1 topc 1 botc 0
 ground ma1 0
 diode ma1 1
 set x [device ma2 [expr {[get rb x1] + 0.5}] $yC pfet_01v8_lvt w 20 l 1 nf 1 topc 1 botc 0]
@@ -260,13 +261,13 @@ riser [column ma5 1] [expr {$yC + 6}] $vabn {} 1
 # upper band wiring
 # one metal2 track a net, from the branch that the net meets to the mirrors
 
-set bottom -1.0
 set vbnx 96.5
-set vabnx 99.5
+set vabnx 103
+set pulldown 60.8
 hwire m2 $vabn $vabnx [get stackvbn x1] 0.4
 hwire m2 $vbn $vbnx [column outrow 2] 0.4
 hwire m2 $ng [finger ms2 1] [column mirror 3] 0.4
-hwire m2 $vbp 60.8 [column mirror 0] 0.4
+hwire m2 $vbp $pulldown [column mirror 0] 0.4
 hwire m2 $vbnc [column mn4 1] [column mp4 1] 0.4
 
 # start-up: SX from the chain to MS2 and MS1's gate, MS1 pulls VBP down,
@@ -275,20 +276,20 @@ via via1 [column ms2 1] $sx
 hwire m2 $sx [finger ms1 0] [column ms2 1] 0.3
 riser [finger ms1 0] [bar ms1 top] $sx
 via via1 [column ms1 1] [expr {$yD + 0.975}] 1 2
-hwire m2 [expr {$yD + 0.975}] [column ms1 1] 60.8 0.4
-riser 60.8 [expr {$yD + 0.975}] $vbp
+hwire m2 [expr {$yD + 0.975}] [column ms1 1] $pulldown 0.4
+riser $pulldown [expr {$yD + 0.975}] $vbp
 riser [finger ms2 1] [bar ms2 top] $ng
 riser 10 [bar chain top] [get mn4 y1]
 via via1 10 [get mn4 y1]
 
 # bias outputs down to the bottom edge
-riser [column mn4 1] [expr {$yD + 0.975}] $bottom [list $vbnc] 1
-riser [column mp5 1] [expr {$yD + 0.975}] $bottom [list [expr {$yC + 8.6}]] 1
-riser [column ma2 1] [expr {$yC + 10}] $bottom [list [expr {[get stackvabp y0] + 8.6}]] 1
-vwire m3 $vbnx $bottom $vbn
+riser [column mn4 1] [expr {$yD + 0.975}] $reach [list $vbnc] 1
+riser [column mp5 1] [expr {$yD + 0.975}] $reach [list [expr {$yC + 8.6}]] 1
+riser [column ma2 1] [expr {$yC + 10}] $reach [list [expr {[get stackvabp y0] + 8.6}]] 1
+vwire m3 $vbnx $reach $vbn
 foreach y [list $vbn [expr {[get stackvbn y0] + 8.6}]] {via via2 $vbnx $y}
 foreach name {stackvbn stackvabp stackvbpc} {stack $vbnx [bar $name top]}
-vwire m3 $vabnx $bottom $vabn
+vwire m3 $vabnx $reach $vabn
 via via2 $vabnx $vabn
 
 hwire m2 [expr {$yC + 8.6}] [column mp5 1] [column stackvbpc 3] 0.8
@@ -299,7 +300,7 @@ hwire m2 [expr {[get stackvabp y0] + 8.6}] [column stackvabp 7] [get stackvbn x1
 
 set left [expr {[get stackvbn x0] - 0.115}]
 set right [expr {[get stackvbn x1] + 0.115}]
-set top [expr {$yD + 11.31 + 1.5}]
+set top [expr {$yD + 12.81}]
 rect m1 $left $bottom $right 0.115
 rect m1 $left [expr {$top - 1.0}] $right $top
 foreach name {chain mirror outrow mp4 ma1} {
@@ -309,8 +310,8 @@ foreach name {chain mirror outrow mp4 ma1} {
     }
 }
 
-set x [expr {($left + $right) / 2}]
-pin VSS m1 [expr {$x - 2}] $bottom [expr {$x + 2}] [expr {$bottom + 1.0}]
+set x 120
+pin VSS m1 [expr {$x - 2}] $bottom [expr {$x + 2}] 0.115
 pin VDD m1 [expr {$x - 2}] [expr {$top - 1.0}] [expr {$x + 2}] $top
 
 # ports

@@ -29,9 +29,9 @@ T {unit diode giving VBP} 572 86 0 0 0.16 0.16 {layer=13}
 T {8 times MN1, ln 8 sets
 78 mV across RB} 572 386 0 0 0.16 0.16 {layer=13}
 T {RB, four equal strips,
-each 9.76 um long, so
+each 9.775 um long, so
 that with their 0.96 kohm
-heads they give 41.77
+heads they give 42.75
 kohm at tt like one 42 um
 strip; 2 uA at tt, the
 same poly as RF so GBW
@@ -273,11 +273,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=MA7 L=20 W=48 nf=4 mult=1 
 C {lab_pin.sym} 1540 60 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 480 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 420 2 0 {name=RB1 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 420 2 0 {name=RB1 W=0.35 L=9.775 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 420 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 480 2 0 {name=RB2 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 480 2 0 {name=RB2 W=0.35 L=9.775 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 480 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 540 2 0 {name=RB3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 540 2 0 {name=RB3 W=0.35 L=9.775 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 540 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 600 2 0 {name=RB4 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 600 2 0 {name=RB4 W=0.35 L=9.775 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 600 0 1 {name=l43 sig_type=std_logic lab=VSS}
