@@ -264,7 +264,7 @@ riser [column ma5 1] [expr {$yC + 6}] $vabn {} 1
 set vbnx 96.5
 set vabnx 103
 set pulldown 60.8
-hwire m2 $vabn $vabnx [get stackvbn x1] 0.4
+hwire m2 $vabn $vabnx [expr {[get stackvbn x1] - 0.085}] 0.4
 hwire m2 $vbn $vbnx [column outrow 2] 0.4
 hwire m2 $ng [finger ms2 1] [column mirror 3] 0.4
 hwire m2 $vbp $pulldown [column mirror 0] 0.4
@@ -293,7 +293,7 @@ vwire m3 $vabnx $reach $vabn
 via via2 $vabnx $vabn
 
 hwire m2 [expr {$yC + 8.6}] [column mp5 1] [column stackvbpc 3] 0.8
-hwire m2 [expr {[get stackvabp y0] + 8.6}] [column stackvabp 7] [get stackvbn x1] 0.8
+hwire m2 [expr {[get stackvabp y0] + 8.6}] [column stackvabp 7] [expr {[get stackvbn x1] - 0.285}] 0.8
 
 # rails
 # VSS over the lowest ring, VDD above the upper band; the PMOS rings reach up to it
