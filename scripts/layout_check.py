@@ -180,8 +180,10 @@ def devices(path):
         if channel.area() == 0:
             continue
         x, y, area = moments(channel, layout.dbu)
+        source, drain = device.net_for_terminal("S"), device.net_for_terminal("D")
+        shorted = source is not None and drain is not None and source.cluster_id == drain.cluster_id
         found.append({"kind": kind, "gate": nets["G"], "diffusion": {nets["S"], nets["D"]},
-                      "x": x, "y": y, "area": area})
+                      "shorted": shorted, "x": x, "y": y, "area": area})
 
     # each MIM top plate as a device whose gate is the plate's net
     for net in circuit.each_net():
@@ -189,7 +191,8 @@ def devices(path):
         for polygon in plates.each_merged():
             x, y, area = moments(db.Region(polygon), layout.dbu)
             name = net.name if net.name else f"${net.cluster_id}"
-            found.append({"kind": "MIM", "gate": name, "diffusion": set(), "x": x, "y": y, "area": area})
+            found.append({"kind": "MIM", "gate": name, "diffusion": set(), "shorted": False,
+                          "x": x, "y": y, "area": area})
     return layout.cell(top.cell_index()).name, found
 
 
@@ -202,6 +205,9 @@ def centroid(members):
 
 def side_of(device, group):
     if device["kind"] != group["kind"] or device["gate"] not in group["gate"]:
+        return None
+    # a dummy with its source and drain on one net carries no current
+    if device["shorted"]:
         return None
     for side in group["sides"]:
         if device["gate"] == side and group.get("by") != "diffusion":

@@ -88,6 +88,11 @@ test centroid_beta_pair_by_drain {one gate net: the sides are read from the drai
         [lindex $two 0] [layout::test::apart [lindex $two 1] "beta pair"]
 } -result {1 3.000 1 3.000}
 
+test centroid_shorted_dummy_left_out {a dummy with source and drain on one net is no member of its side} -body {
+    lassign [layout::test::run centroid [file join $layout::test::cases beta_dummy.gds] "beta pair"] code output
+    list $code [layout::test::apart $output "beta pair"]
+} -result {1 3.000}
+
 test centroid_mim_plates_apart {top plates 6 um apart read 6 um in either order, over one bottom plate} -body {
     set one [layout::test::run centroid [file join $layout::test::cases mim_apart.gds] miller]
     set two [layout::test::run centroid [file join $layout::test::cases mim_apart_swapped.gds] miller]
@@ -190,3 +195,23 @@ test feedback_passes {the feedback network has no lone cut} -body {
     puts $output
     list $code [regexp -line {^lone cuts = 0$} $output]
 } -result {0 1}
+
+# the drawn bias
+
+test bias_passes {the bias has no lone cut and both halves of the beta multiplier share their centroids} -body {
+    set gds [layout::test::draw bias {} fw_bias]
+    lassign [layout::test::run cuts $gds] cuts_code cuts_output
+    lassign [layout::test::run centroid $gds] centroid_code centroid_output
+    puts $cuts_output
+    puts $centroid_output
+    list $cuts_code $centroid_code [expr {[layout::test::apart $centroid_output "beta pair"] <= 0.5}] \
+        [expr {[layout::test::apart $centroid_output "beta mirror"] <= 0.5}]
+} -result {0 0 1 1}
+
+test bias_order_swapped_fails {the planted patch that moves MN1 off the middle fails the centroid check} -body {
+    set gds [layout::test::draw beta_swapped beta_order_swapped.patch fw_bias]
+    lassign [layout::test::run centroid $gds] code output
+    puts $output
+    list $code [expr {[layout::test::apart $output "beta pair"] > 0.5}] \
+        [expr {[layout::test::apart $output "beta mirror"] <= 0.5}]
+} -result {1 1 1}

@@ -24,11 +24,13 @@ def transistor(cell, layout, x, gate, width=2.0):
     cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(gate, db.DTrans(db.DVector(x, width + 0.75))))
 
 
-def drain(cell, layout, x, net, width=2.0):
-    """A contact on the diffusion right of the gate at x, labelled with its net."""
-    box(cell, layout, LICON, x + 0.515, width / 2 - 0.085, x + 0.685, width / 2 + 0.085)
-    box(cell, layout, LI, x + 0.45, width / 2 - 0.2, x + 0.75, width / 2 + 0.2)
-    cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(x + 0.6, width / 2))))
+def drain(cell, layout, x, net, width=2.0, side=1):
+    """A contact on the diffusion right (side 1) or left (side -1) of the gate
+    at x, labelled with its net."""
+    centre = x + side * 0.6
+    box(cell, layout, LICON, centre - 0.085, width / 2 - 0.085, centre + 0.085, width / 2 + 0.085)
+    box(cell, layout, LI, centre - 0.15, width / 2 - 0.2, centre + 0.15, width / 2 + 0.2)
+    cell.shapes(layout.layer(*LI_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(centre, width / 2))))
 
 
 def cut(cell, layout, layer, x, y, size):
@@ -51,9 +53,13 @@ def nmos_case(devices):
     """NMOS with one gate net, told apart by the net on the drain."""
     layout = db.Layout()
     cell = layout.create_cell("case")
-    for x, net in devices:
+    for x, net, *source in devices:
         transistor(cell, layout, x, "NG")
         drain(cell, layout, x, net)
+        if source:
+            drain(cell, layout, x, source[0], side=-1)
+            # a strap over the gate joins the two contacts into one net
+            box(cell, layout, LI, x - 0.75, 0.8, x + 0.75, 1.2)
     return layout
 
 
@@ -90,6 +96,8 @@ CASES = {
     # NG and VBP drains on devices 3 um apart, in both orders
     "beta_apart": lambda: nmos_case([(0, "NG"), (3, "VBP")]),
     "beta_apart_swapped": lambda: nmos_case([(0, "VBP"), (3, "NG")]),
+    # the same with a dummy at 9 um whose source and drain are strapped on NG
+    "beta_dummy": lambda: nmos_case([(0, "NG"), (3, "VBP"), (9, "NG", "NG")]),
     # GP and GN plates with centres 6 um apart, in both orders, on one bottom plate
     "mim_apart": lambda: mim_case([(0, "GP"), (6, "GN")]),
     "mim_apart_swapped": lambda: mim_case([(0, "GN"), (6, "GP")]),
