@@ -76,9 +76,11 @@ set clotall 90.96
 set chiside 54.62
 set chitall 52.9
 set mimtop [expr {$mimbottom + $clotall}]
-set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 1.3}]]
-set guardstrap [list [expr {$mimtop + 1.6}] [expr {$mimtop + 2.1}]]
-set rfbottom [expr {$mimtop + 2.5}]
+set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 1.1}]]
+set rfbottom [expr {$mimtop + 1.4}]
+# the guard strap lies on the resistor's own substrate ring
+set ringbottom [expr {$rfbottom - $rfx0}]
+set guardstrap [list [expr {$ringbottom - 0.25}] [expr {$ringbottom + 0.25}]]
 set rfend [expr {$rfy1 - $rfy0}]
 set rfwidth [expr {$rfx1 - $rfx0}]
 set height [expr {$rfbottom + $rfwidth + 1.5}]
@@ -92,19 +94,20 @@ proc turned {x y} {
     list [expr {$::rfy1 - $y}] [expr {$::rfbottom + $x - $::rfx0}]
 }
 
-# channel at the resistor's terminal end: IN between two VSS guards, then the
-# sense and force lines of each node, sense first so that it leaves the head
-set inline [expr {$rfend + 1.6}]
+# channel over the resistor's terminal heads: IN between two VSS guards, then
+# leftwards the sense and force lines of each node, sense first so that it
+# leaves the head; AMP_OUT and OUT take the same column below the arrays
+set inline [expr {$rfy1 - 1.9}]
 set guards [list [expr {$inline - 1.4}] [expr {$inline + 1.4}]]
 set lines [dict create]
-set x [expr {$inline + 3.6}]
+set x [expr {$inline - 2.3}]
 foreach net {NH_S NH_F NL_S NL_F} {
     dict set lines $net $x
-    set x [expr {$x + 0.8}]
+    set x [expr {$x - 0.7}]
 }
-set amp [expr {$x + 0.2}]
+set amp [expr {[dict get $lines NH_S] + 1.0}]
 set out [expr {$amp + 0.8}]
-set width [expr {$out + 0.6}]
+set width $rfend
 
 # capacitors
 # cap_mim_m3_1 arrays: CF_LO 3 x 3 of 28.715 um, CF_HI 2 x 2 of 24.85 um, top
@@ -175,10 +178,10 @@ foreach x $guards {
 # the guards reach VSS on the resistor's ring, and under IN on third metal
 set ringx [expr {$rfy1 - [get rf y0]}]
 tower $ringx [expr {$rfbottom + $rfwidth / 2}] 1 2
-rect m4 [expr {$ringx - 0.25}] [expr {$rfbottom + $rfwidth / 2 - 0.4}] [lindex $guards 0] [expr {$rfbottom + $rfwidth / 2 + 0.4}]
-set y [expr {[lindex $guardstrap 0] + 0.25}]
-foreach x $guards {via via3 $x [expr {$y + 0.2}] 1 2}
-hwire m3 [expr {$y + 0.2}] [lindex $guards 0] [lindex $guards 1] 0.6
+rect m4 [lindex $guards 1] [expr {$rfbottom + $rfwidth / 2 - 0.4}] $ringx [expr {$rfbottom + $rfwidth / 2 + 0.4}]
+set y [expr {[lindex $guardstrap 0] + 0.45}]
+foreach x $guards {via via3 $x $y 1 2}
+rect m3 [expr {[lindex $guards 0] - 0.17}] [expr {$y - 0.3}] [expr {[lindex $guards 1] + 0.17}] [expr {$y + 0.3}]
 
 # NH and NL heads to their lines, sense line first
 foreach net {NH NL} k {22 1} {
@@ -202,7 +205,7 @@ set rows {
     hiforce  {NH_F net1 AMP_OUT RANGE_INV RANGE_BUF 4 2}
     hisense  {NH_S net2 OUT RANGE_INV RANGE_BUF 18 6}
 }
-set shuntright [expr {$inline - 0.2}]
+set shuntright [expr {[dict get $lines NL_F] - 3.8}]
 # VCM, quiet, stands between the gate lines and the node lines
 set rightlines [dict create RANGE_BUF [expr {$shuntright + 0.8}] RANGE_INV [expr {$shuntright + 1.8}] \
     VCM [expr {$shuntright + 2.8}]]
