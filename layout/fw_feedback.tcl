@@ -69,21 +69,23 @@ lassign [lmap value [box values] {magic::i2u $value}] rfx0 rfy0 rfx1 rfy1
 # floorplan
 
 set railvss 2.0
-set strapnl [list 2.3 3.3]
-set mimbottom 3.6
+# the NL strap lies over the quiet VDD line along the bottom
+set strapnl [list 1.45 2.25]
+set mimbottom 2.55
 set closide 94.14
 set clotall 90.96
 set chiside 54.62
 set chitall 52.9
 set mimtop [expr {$mimbottom + $clotall}]
-set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 1.1}]]
-set rfbottom [expr {$mimtop + 1.4}]
+set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 0.9}]]
+set rfbottom [expr {$mimtop + 1.2}]
 # the guard strap lies on the resistor's own substrate ring
 set ringbottom [expr {$rfbottom - $rfx0}]
 set guardstrap [list [expr {$ringbottom - 0.25}] [expr {$ringbottom + 0.25}]]
 set rfend [expr {$rfy1 - $rfy0}]
 set rfwidth [expr {$rfx1 - $rfx0}]
-set height [expr {$rfbottom + $rfwidth + 1.5}]
+set ringtop [expr {$rfbottom + [get rf x1] - $rfx0}]
+set height [expr {$ringtop + 0.6}]
 
 load fw_feedback
 box values 0 [grid $rfbottom]um 0 [grid $rfbottom]um
@@ -507,11 +509,13 @@ dict for {key heights} $reach {
 }
 
 # rails, VDD and VSS lines of the logic, and the lines along the bottom
+# the VDD rail is second metal over the resistor's top ring, which is on VSS,
+# so it is reached from third metal only
 set top [expr {$height - 1.2}]
 rect m1 0 0 $width $railvss
-rect m1 0 $top $width $height
-vwire m3 [dict get $west VDD] 1.6 [expr {$height - 0.6}] 0.3
-stack [dict get $west VDD] [expr {$height - 0.6}] 1 2
+rect m2 0 $top $width $height
+vwire m3 [dict get $west VDD] 1.6 $ringtop 0.3
+via via2 [dict get $west VDD] $ringtop 1 2
 set ringy [lindex [turned 0 0] 1]
 vwire m3 [dict get $west VSS] 0.6 $ringy 0.3
 stack [dict get $west VSS] 0.6 1 2
@@ -530,7 +534,7 @@ foreach {net level} {RANGE_INV 0.4 RANGE_BUF 1.0 VDD 1.6} {
 
 # ports
 pin VSS m1 0 0 4 $railvss
-pin VDD m1 0 $top 4 $height
+pin VDD m2 0 $top 4 $height
 pin IN m4 [expr {$inline - 0.4}] [expr {$height - 0.8}] [expr {$inline + 0.4}] $height
 set y [lindex [ends pd0] 2]
 rect m3 0 [expr {$y - 0.165}] [dict get $west RANGE] [expr {$y + 0.165}]
