@@ -69,7 +69,8 @@ lassign [lmap value [box values] {magic::i2u $value}] rfx0 rfy0 rfx1 rfy1
 # floorplan
 
 set railvss 2.0
-# the NL strap lies over the quiet VDD line along the bottom
+# the NL strap lies over the quiet VDD line along the bottom, clear of the
+# RANGE lines beside it
 set strapnl [list 1.45 2.25]
 set mimbottom 2.55
 set closide 94.14
@@ -77,15 +78,15 @@ set clotall 90.96
 set chiside 54.62
 set chitall 52.9
 set mimtop [expr {$mimbottom + $clotall}]
-set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 0.9}]]
-set rfbottom [expr {$mimtop + 1.2}]
+set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 0.8}]]
+set rfbottom [expr {$mimtop + 1.0}]
 # the guard strap lies on the resistor's own substrate ring
 set ringbottom [expr {$rfbottom - $rfx0}]
-set guardstrap [list [expr {$ringbottom - 0.25}] [expr {$ringbottom + 0.25}]]
+set guardstrap [list [expr {$ringbottom - 0.15}] [expr {$ringbottom + 0.15}]]
 set rfend [expr {$rfy1 - $rfy0}]
 set rfwidth [expr {$rfx1 - $rfx0}]
 set ringtop [expr {$rfbottom + [get rf x1] - $rfx0}]
-set height [expr {$ringtop + 0.6}]
+set height [expr {$ringtop + 0.3}]
 
 load fw_feedback
 box values 0 [grid $rfbottom]um 0 [grid $rfbottom]um
@@ -96,9 +97,10 @@ proc turned {x y} {
     list [expr {$::rfy1 - $y}] [expr {$::rfbottom + $x - $::rfx0}]
 }
 
-# channel over the resistor's terminal heads: IN between two VSS guards, then
-# leftwards the sense and force lines of each node, sense first so that it
-# leaves the head; AMP_OUT and OUT take the same column below the arrays
+# channel over the resistor's terminal heads, with IN between two VSS guards
+# and, to its left, the sense and force lines of each node, sense first so
+# that it leaves the head. AMP_OUT and OUT run in the same column below the
+# arrays.
 set inline [expr {$rfy1 - 1.9}]
 set guards [list [expr {$inline - 1.4}] [expr {$inline + 1.4}]]
 set lines [dict create]
@@ -181,7 +183,7 @@ foreach x $guards {
 set ringx [expr {$rfy1 - [get rf y0]}]
 tower $ringx [expr {$rfbottom + $rfwidth / 2}] 1 2
 rect m4 [lindex $guards 1] [expr {$rfbottom + $rfwidth / 2 - 0.4}] $ringx [expr {$rfbottom + $rfwidth / 2 + 0.4}]
-set y [expr {[lindex $guardstrap 0] + 0.45}]
+set y [expr {$ringbottom + 0.3}]
 foreach x $guards {via via3 $x $y 1 2}
 rect m3 [expr {[lindex $guards 0] - 0.17}] [expr {$y - 0.3}] [expr {[lindex $guards 1] + 0.17}] [expr {$y + 0.3}]
 
@@ -509,13 +511,13 @@ dict for {key heights} $reach {
 }
 
 # rails, VDD and VSS lines of the logic, and the lines along the bottom
-# the VDD rail is second metal over the resistor's top ring, which is on VSS,
-# so it is reached from third metal only
 set top [expr {$height - 1.2}]
 rect m1 0 0 $width $railvss
+# the VDD rail is second metal because it lies over the resistor's top ring,
+# which is on VSS, so it is reached from third metal only
 rect m2 0 $top $width $height
-vwire m3 [dict get $west VDD] 1.6 $ringtop 0.3
-via via2 [dict get $west VDD] $ringtop 1 2
+vwire m3 [dict get $west VDD] 1.6 [expr {$height - 0.6}] 0.3
+via via2 [dict get $west VDD] [expr {$height - 0.6}] 1 2
 set ringy [lindex [turned 0 0] 1]
 vwire m3 [dict get $west VSS] 0.6 $ringy 0.3
 stack [dict get $west VSS] 0.6 1 2
@@ -549,7 +551,7 @@ pin OUT m3 [expr {$width - 0.6}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 pin VCM m3 [expr {[dict get $rightlines VCM] - 0.15}] 0 [expr {[dict get $rightlines VCM] + 0.15}] 0.6
 
 # inner nets named
-foreach net {NH NL} {tag $net m2 [expr {[dict get $lines ${net}_F] - 0.4}] $headline($net)}
+foreach net {NH NL} {tag $net m2 [expr {[dict get $lines ${net}_F] + 0.4}] $headline($net)}
 
 gds write build/layout/fw_feedback.gds
 quit -noprompt
