@@ -69,19 +69,24 @@ lassign [lmap value [box values] {magic::i2u $value}] rfx0 rfy0 rfx1 rfy1
 # floorplan
 
 set railvss 2.0
-set strapnl [list 2.3 3.3]
-set mimbottom 3.6
+# the NL strap lies over the quiet VDD line along the bottom, clear of the
+# RANGE lines beside it
+set strapnl [list 1.45 2.25]
+set mimbottom 2.55
 set closide 94.14
 set clotall 90.96
 set chiside 54.62
 set chitall 52.9
 set mimtop [expr {$mimbottom + $clotall}]
-set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 1.3}]]
-set guardstrap [list [expr {$mimtop + 1.6}] [expr {$mimtop + 2.1}]]
-set rfbottom [expr {$mimtop + 2.5}]
+set instrap [list [expr {$mimtop + 0.3}] [expr {$mimtop + 0.8}]]
+set rfbottom [expr {$mimtop + 1.0}]
+# the guard strap lies on the resistor's own substrate ring
+set ringbottom [expr {$rfbottom - $rfx0}]
+set guardstrap [list [expr {$ringbottom - 0.15}] [expr {$ringbottom + 0.15}]]
 set rfend [expr {$rfy1 - $rfy0}]
 set rfwidth [expr {$rfx1 - $rfx0}]
-set height [expr {$rfbottom + $rfwidth + 1.5}]
+set ringtop [expr {$rfbottom + [get rf x1] - $rfx0}]
+set height [expr {$ringtop + 0.3}]
 
 load fw_feedback
 box values 0 [grid $rfbottom]um 0 [grid $rfbottom]um
@@ -92,19 +97,21 @@ proc turned {x y} {
     list [expr {$::rfy1 - $y}] [expr {$::rfbottom + $x - $::rfx0}]
 }
 
-# channel at the resistor's terminal end: IN between two VSS guards, then the
-# sense and force lines of each node, sense first so that it leaves the head
-set inline [expr {$rfend + 1.6}]
+# channel over the resistor's terminal heads, with IN between two VSS guards
+# and, to its left, the sense and force lines of each node, sense first so
+# that it leaves the head. AMP_OUT and OUT run in the same column below the
+# arrays.
+set inline [expr {$rfy1 - 1.9}]
 set guards [list [expr {$inline - 1.4}] [expr {$inline + 1.4}]]
 set lines [dict create]
-set x [expr {$inline + 3.6}]
+set x [expr {$inline - 2.3}]
 foreach net {NH_S NH_F NL_S NL_F} {
     dict set lines $net $x
-    set x [expr {$x + 0.8}]
+    set x [expr {$x - 0.7}]
 }
-set amp [expr {$x + 0.2}]
+set amp [expr {[dict get $lines NH_S] + 1.0}]
 set out [expr {$amp + 0.8}]
-set width [expr {$out + 0.6}]
+set width $rfend
 
 # capacitors
 # cap_mim_m3_1 arrays: CF_LO 3 x 3 of 28.715 um, CF_HI 2 x 2 of 24.85 um, top
@@ -175,10 +182,10 @@ foreach x $guards {
 # the guards reach VSS on the resistor's ring, and under IN on third metal
 set ringx [expr {$rfy1 - [get rf y0]}]
 tower $ringx [expr {$rfbottom + $rfwidth / 2}] 1 2
-rect m4 [expr {$ringx - 0.25}] [expr {$rfbottom + $rfwidth / 2 - 0.4}] [lindex $guards 0] [expr {$rfbottom + $rfwidth / 2 + 0.4}]
-set y [expr {[lindex $guardstrap 0] + 0.25}]
-foreach x $guards {via via3 $x [expr {$y + 0.2}] 1 2}
-hwire m3 [expr {$y + 0.2}] [lindex $guards 0] [lindex $guards 1] 0.6
+rect m4 [lindex $guards 1] [expr {$rfbottom + $rfwidth / 2 - 0.4}] $ringx [expr {$rfbottom + $rfwidth / 2 + 0.4}]
+set y [expr {$ringbottom + 0.3}]
+foreach x $guards {via via3 $x $y 1 2}
+rect m3 [expr {[lindex $guards 0] - 0.17}] [expr {$y - 0.3}] [expr {[lindex $guards 1] + 0.17}] [expr {$y + 0.3}]
 
 # NH and NL heads to their lines, sense line first
 foreach net {NH NL} k {22 1} {
@@ -202,7 +209,7 @@ set rows {
     hiforce  {NH_F net1 AMP_OUT RANGE_INV RANGE_BUF 4 2}
     hisense  {NH_S net2 OUT RANGE_INV RANGE_BUF 18 6}
 }
-set shuntright [expr {$inline - 0.2}]
+set shuntright [expr {[dict get $lines NL_F] - 3.8}]
 # VCM, quiet, stands between the gate lines and the node lines
 set rightlines [dict create RANGE_BUF [expr {$shuntright + 0.8}] RANGE_INV [expr {$shuntright + 1.8}] \
     VCM [expr {$shuntright + 2.8}]]
@@ -506,9 +513,11 @@ dict for {key heights} $reach {
 # rails, VDD and VSS lines of the logic, and the lines along the bottom
 set top [expr {$height - 1.2}]
 rect m1 0 0 $width $railvss
-rect m1 0 $top $width $height
+# the VDD rail is second metal because it lies over the resistor's top ring,
+# which is on VSS, so it is reached from third metal only
+rect m2 0 $top $width $height
 vwire m3 [dict get $west VDD] 1.6 [expr {$height - 0.6}] 0.3
-stack [dict get $west VDD] [expr {$height - 0.6}] 1 2
+via via2 [dict get $west VDD] [expr {$height - 0.6}] 1 2
 set ringy [lindex [turned 0 0] 1]
 vwire m3 [dict get $west VSS] 0.6 $ringy 0.3
 stack [dict get $west VSS] 0.6 1 2
@@ -527,7 +536,7 @@ foreach {net level} {RANGE_INV 0.4 RANGE_BUF 1.0 VDD 1.6} {
 
 # ports
 pin VSS m1 0 0 4 $railvss
-pin VDD m1 0 $top 4 $height
+pin VDD m2 0 $top 4 $height
 pin IN m4 [expr {$inline - 0.4}] [expr {$height - 0.8}] [expr {$inline + 0.4}] $height
 set y [lindex [ends pd0] 2]
 rect m3 0 [expr {$y - 0.165}] [dict get $west RANGE] [expr {$y + 0.165}]
@@ -542,7 +551,7 @@ pin OUT m3 [expr {$width - 0.6}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 pin VCM m3 [expr {[dict get $rightlines VCM] - 0.15}] 0 [expr {[dict get $rightlines VCM] + 0.15}] 0.6
 
 # inner nets named
-foreach net {NH NL} {tag $net m2 [expr {[dict get $lines ${net}_F] - 0.4}] $headline($net)}
+foreach net {NH NL} {tag $net m2 [expr {[dict get $lines ${net}_F] + 0.4}] $headline($net)}
 
 gds write build/layout/fw_feedback.gds
 quit -noprompt
