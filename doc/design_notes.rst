@@ -431,3 +431,130 @@ through the buffer's nfet, while the supply current fell from 42 to 24 uA. A
 10 ns maximum step and gear integration at 2 us both show RANGE_BUF within
 1 uV of VSS and the supply at 42.0 uA. The range-change and RANGE-pin
 testbenches now integrate with gear.
+
+The output stage drawn: LVS
+---------------------------
+
+Three opens and shorts came up before the output stage matched its
+schematic. The 1.2 um VDD rail covered the top of MOP's first half and shorted
+VDD to AMP_OUT, so that half's upper ring now lies inside the rail. The MIM
+bottom plates split into two nets because the middle gap of the array had no
+metal3, which each row now fills. MFP's drain (GN) was open, because `straps`
+only joins columns of one net and the drain is a single column; an explicit
+metal2 strap now runs from riser to riser.
+
+The output stage drawn: DRC
+---------------------------
+
+Metal3 jumpers across the gap between the Miller rows broke the MIM spacing
+rules (capm.2b_a at 1.2 um, capm.11 at 1.34 um) and m3.3d, so GP and GN cross
+each other's tabs on metal5 hops through two-cut via4s. The gap grew from 2.1
+to 2.3 um for metal4's wide-metal spacing beside the top plates, and the tab
+offset from 4.5 to 4.7 um for metal5's 1.6 um spacing. Two metal1 spacings
+(0.135 um between MOP's halves, 0.025 um at MFP's GP pads) were closed by
+moving the halves apart and by a filler on GP.
+
+The Miller order list decided nothing
+-------------------------------------
+
+The first cut placed the eight Miller units from an order list, but each
+unit's tab to GP or GN was drawn by position, so a swapped list only renamed
+instances and still passed the centroid check. Each unit's letter now picks
+its tab, and tests/faults/miller_order_swapped.patch (CC2 CC1 CC2 CC1 in the
+lower row) fails the check with the two sides 16.35 um apart.
+
+GP and GN differed by 5.2%
+--------------------------
+
+The first drawn output stage gave GP 385.7 fF and GN 366.8 fF. Extractions with
+one piece of wiring left out at a time traced the difference to MOP's gate
+wiring (about 10 fF on GP, of which 6.8 fF to VDD, against 5.4 fF that MON puts
+on GN), to the bias risers between the GP risers (about 3 fF), and to GP's
+branch down to MFN's drain (about 2.6 fF). MON is now split in two halves, the
+bias nets run down the right edge, and GN carries an open stub that mirrors
+GP's branch and a 36 um metal2 strap along the VSS rail. GP and GN now agree
+within 0.01%.
+
+The feedback network drawn: LVS and DRC
+---------------------------------------
+
+Side-by-side via1 pads on the one-finger 0.15 um inverters overlapped between
+source and drain, which tied RANGE_INV and RANGE_BUF to the rails and so VDD
+to VSS. On devices with short gates the two cuts now stand along the contact
+column. RANGE_INV split in two where its right-hand line started at
+RANGE_BUF's track height. DRC then found a via1 0.155 um from a strap via on
+the same column (via.2), the two IN head vias too close (m2.2, m3.2), which
+now share one metal2 plate and one via stack, and via2 pads at a 1.0 um line
+pitch 0.28 um apart diagonally in the RANGE logic, now at a 1.2 um pitch.
+
+The kit's finger pitch at L = 0.15 um
+-------------------------------------
+
+The shared painting procedures take the finger pitch as L + 0.29 um, but the
+kit draws a 0.15 um nfet_01v8_lvt at a 0.48 um pitch, and a gate bar over
+0.15 um gates is 0.11 um wide, under metal1's 0.14 um minimum. The kit also
+alternates the gate contacts of such a device between its lower and upper
+edge. The feedback network's script reads the pitch back from the placed
+device and draws bars on both edges, joined.
+
+RB sized with the other model set
+---------------------------------
+
+Four strips of 9.76 um, sized against the kit's sky130.lib.spice at tt, gave
+42.696 kohm under the model set that the testbenches simulate, 0.13% under the
+42.751 kohm of the single 42 um strip. The two sets differ by 2.4% on
+res_high_po. The strips are 9.775 um (42.756 kohm) in the testbenches' set.
+
+Narrower fingers moved the bias
+-------------------------------
+
+Splitting the bias PMOS into 5 um fingers to pack them moved VBP by 17 mV and
+VABP by 32 mV, because the kit's models bin by the width of one finger. Every
+device keeps its 10 um or wider fingers, and MA1, MA2, MA4 and MA5 stay as
+single fingers to replicate the output stage's devices.
+
+The bias was 25% over its device footprints
+-------------------------------------------
+
+The first drawn bias was 204.5 by 54.5 um (11,144 um2) over 8,907 um2 of
+device footprints, 25.1% over. Its width was set by two rows of 204 um that
+each held one output stack, while the band above held 620 um2 of devices. The
+stacks are now folded into five rows of one unit each, 123 um wide, with the
+beta pair, mirror and small devices in two bands above them: 123.36 by
+91.16 um, 8.1% over.
+
+The feedback network misses the area rule
+-----------------------------------------
+
+The first drawn feedback network was 215.87 by 119.66 um (25,831 um2) over
+18,371 um2 of device footprints, 40.6% over the plan's 10%. Its footprints are
+mostly the MIM outlines (CF_LO's 3 x 3 units 8,563 um2, CF_HI's 2 x 2 units
+2,889 um2) and the resistor block with its ring (4,319 um2, 205.87 um long for
+the 200 um strips). With the resistor along one edge, the band beside it is
+205.87 by 91 um for CF_LO's 91 um square, CF_HI and 2,600 um2 of switches and
+RANGE logic, so no packing of these arrays comes under 23,070 um2, 25.6% over.
+Three packings were drawn, each DRC- and LVS-clean:
+
+1. The 10 um channel right of the resistor removed, with IN and its VSS guards
+   rising over the resistor's heads and the switch block moved under CF_HI:
+   205.87 by 118.56 um, 32.9% over.
+2. The VDD rail on metal2 over the resistor's VSS ring, and CF_LO lowered over
+   the quiet VDD line along the bottom: 205.87 by 116.145 um, 30.2% over.
+3. Narrower IN and guard straps and the top edge brought to the ring:
+   205.87 by 115.645 um (23,808 um2), 29.6% over.
+
+The third stands, and the rule stays in the pending list for this leaf. A
+closer fit needs the arrays or the strips to change shape, which the
+transimpedance rows and the head-resistance balance of the strips fix.
+
+The output stage's fingers differed from its schematic
+------------------------------------------------------
+
+LVS matched the drawn output stage, because it merges parallel fingers, but
+the layout drew MON as four 2.5 um fingers, MFN as two of 5 um and MFP as two
+of 10 um, where the schematic had one finger each. The kit's models bin by the
+width of one finger, so the extracted leaf drew 41.21 uA of supply at tt
+against 41.98 uA from the schematic, with the gain 0.3 dB lower. The schematic
+now has the drawn fingers (nf = 4, 2 and 2), and both give 41.19 uA. Giving the
+bias replicas MA2 and MA5 the same finger widths moved the supply by 0.02 uA
+only, so they keep their single fingers.

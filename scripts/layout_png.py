@@ -38,7 +38,8 @@ def render(gds, png, width=1400):
         node.frame_color = colour
         node.dither_pattern = pattern
         view.insert_layer(view.end_layers(), node)
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(4, 4)
+    # room for the labels of ports on the edges
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(12, 4)
     height = round(width * box.height() / box.width())
     view.save_image_with_options(png, width, height, 1, 0, 0, box, False)
 

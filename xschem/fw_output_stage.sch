@@ -6,8 +6,10 @@ S {}
 E {}
 T {floating class-ab control} 320 -180 0 0 0.3 0.3 {}
 T {wide floating PMOS, low Vsg so VABP
-fits at ss_cold, well on GP} 260 -150 0 0 0.16 0.16 {layer=13}
-T {floating NMOS, 2 uA} 580 -150 0 0 0.16 0.16 {layer=13}
+fits at ss_cold, well on GP,
+two 10 um fingers as drawn} 260 -150 0 0 0.16 0.16 {layer=13}
+T {floating NMOS, 2 uA,
+two 5 um fingers as drawn} 580 -150 0 0 0.16 0.16 {layer=13}
 T {miller capacitors} 760 -180 0 0 0.3 0.3 {}
 T {7.2 pF sets GBW near 1 MHz,
 2 x 2 units under the 30 um
@@ -16,7 +18,9 @@ T {matches CC1} 760 75 0 0 0.16 0.16 {layer=13}
 T {output devices} 1130 -180 0 0 0.3 0.3 {}
 T {10 uA in moderate inversion,
 Vsg above 0.4 V at ff_hot} 1130 -140 0 0 0.16 0.16 {layer=13}
-T {10 uA in moderate inversion} 1130 80 0 0 0.16 0.16 {layer=13}
+T {10 uA in moderate inversion,
+four 2.5 um fingers, two a side
+of GP and GN in the layout} 1130 80 0 0 0.16 0.16 {layer=13}
 N 0 -200 1000 -200 {lab=VDD}
 N 1000 -200 1110 -200 {lab=VDD}
 N 1000 -150 1000 -200 {lab=VDD}
@@ -66,10 +70,10 @@ C {ipin.sym} 540 -20 0 0 {name=p4 lab=VABN sim_pinnumber=4}
 C {ipin.sym} 0 -100 0 0 {name=p5 lab=GP sim_pinnumber=5}
 C {ipin.sym} 0 60 0 0 {name=p6 lab=GN sim_pinnumber=6}
 C {opin.sym} 1240 -20 0 0 {name=p7 lab=AMP_OUT sim_pinnumber=7}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -20 0 0 {name=MFP L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -20 0 0 {name=MFN L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -20 0 0 {name=MFP L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -20 0 0 {name=MFN L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 710 -20 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -120 0 0 {name=MOP L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 100 0 0 {name=MON L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 100 0 0 {name=MON L=2 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -70 0 0 {name=CC1 model=cap_mim_m3_1 W=29.9 L=29.9 MF=4 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 30 2 1 {name=CC2 model=cap_mim_m3_1 W=29.9 L=29.9 MF=4 spiceprefix=X}
