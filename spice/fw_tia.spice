@@ -3,8 +3,8 @@ xamp VDD VSS VCM IN AMP_OUT fw_amplifier
 xfb VDD VSS AMP_OUT IN VCM OUT RANGE fw_feedback
 
 * wire loads between the leaves and to the pins, 0.1 fF/um of the floorplan
-cin IN VSS 4f
-cvcm VCM VSS 15f
+cin IN VSS 16f
+cvcm VCM VSS 33f
 cout OUT VSS 5f
 crange RANGE VSS 2f
 .ends fw_tia
