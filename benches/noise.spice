@@ -32,7 +32,7 @@ if supply_ua < 10 or abs(follower_error_mv) > 5
 end
 
 * one-point runs, since meas does not work on noise plots
-save inoise_spectrum onoise_spectrum
+save inoise_spectrum onoise_spectrum inoise_total onoise_total
 noise v(amp_out) vcm lin 1 30 30
 let en_30hz_nv = inoise_spectrum*1e9
 echo "en_30hz_nv = $&en_30hz_nv"

@@ -16,9 +16,9 @@ weak-inversion beta multiplier with start-up (fw_bias). The feedback network
 range, with a force T-switch inside the loop and a sense T-switch that carries
 only the load current, so neither switch's resistance enters the gain. Each
 resistor is a chain of equal 0.35 by 200.05 um strips (20 for 4 Mohm, 2 for
-400 kohm) and each capacitor an array of equal MIM units, as the layout will
-draw them. RANGE enters through a Schmitt trigger. fw_input_stage is drawn and
-extracted. The other leaf cells are simulated from their schematics.
+400 kohm) and each capacitor an array of equal MIM units, as the layout draws
+them. RANGE enters through a Schmitt trigger. All four leaf cells are drawn,
+and the figures below are simulated on their extracted netlists.
 
 Pins
 ----
@@ -75,8 +75,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from `signoff run signoff/foul_weather.toml`, with
-fw_input_stage extracted from its layout (wiring capacitance included) and the
-other leaves from their schematic netlists with estimated wire loads. The last
+every leaf extracted from its layout (wiring capacitance included) and
+estimated loads on the wires between the leaves. The last
 two rows compare the real-number model with the same transistor circuit.
 
 .. list-table::
@@ -93,91 +93,91 @@ two rows compare the real-number model with the same transistor circuit.
      - 77.7
      - 79.6
      - 78.8
-     - extracted core
+     - extracted leaves
    * - stretch: input noise at 30 Hz at tt (nV/rtHz)
      - at most 80, gates nothing
      - 77.7
      -  
      -  
-     - extracted core
+     - extracted leaves
    * - input current noise, 1 to 100 Hz, high range (pA rms)
      - at most 1.2
      - 0.68
      - 0.59
      - 0.78
-     - extracted core
+     - extracted leaves
    * - open-loop gain, both ranges (dB)
      - at least 85
      - 109.3
      - 107.2
      - 94.7
-     - extracted core
+     - extracted leaves
    * - phase margin, low range (deg)
      - at least 55
      - 67.8
      - 68.7
      - 66.2
-     - extracted core
+     - extracted leaves
    * - phase margin, high range (deg)
      - at least 55
      - 78.1
      - 77.9
      - 77.5
-     - extracted core
+     - extracted leaves
    * - peak against current times own resistance, high range (%)
      - within 1
      - -0.013
      - -0.076
      - -0.010
-     - extracted core
+     - extracted leaves
    * - peak against current times own resistance, low range (%)
      - within 1
      - -0.014
      - -0.076
      - -0.012
-     - extracted core
+     - extracted leaves
    * - peak against 4 Mohm, high range (%)
      - within 1 at tt
      - -0.013
      -  
      -  
-     - extracted core
+     - extracted leaves
    * - peak against 400 kohm, low range (%)
      - within 1 at tt
      - -0.013
      -  
      -  
-     - extracted core
+     - extracted leaves
    * - worst of 40 mismatch samples, 20 kV/m (%)
      - within 1 at ss_cold
      -  
      - -0.234
      -  
-     - extracted core, mismatch on every device
+     - extracted leaves, mismatch on every device
    * - supply current (uA)
      - at most 60 at tt
      - 42.0
      -  
      -  
-     - extracted core
+     - extracted leaves
    * - output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV)
      - within 20
      - -0.037
      - -0.044
      - 0.038
-     - extracted core
+     - extracted leaves
    * - model peak against the transistors at 10 kV/m (%)
      - within 2
      - 0.0001
      - 0.0015
      - 0.0001
-     - model and extracted core
+     - model and extracted leaves
    * - model waveform against the transistors, worst of both ranges (% of peak)
      - at most 1, the project's own row
      - 0.091
      - 0.109
      - 0.093
-     - model and extracted core
+     - model and extracted leaves
 
 The mismatch row takes its reference resistance from a replica of the
 feedback strips in the testbench, which draws its own mismatch, so the spread
@@ -192,7 +192,7 @@ Typical curves
 --------------
 
 The curves are drawn by `make plots` from the sign-off testbenches, run by
-`signoff sim` with plot data on, with fw_input_stage extracted.
+`signoff sim` with plot data on, with every leaf extracted.
 
 .. image:: square_wave.png
    :alt: output square wave at full scale in both ranges, tt
@@ -217,7 +217,7 @@ Characterisation
 ----------------
 
 These records are make targets outside CI (scripts/records.tcl), run at tt by
-`signoff sim` with fw_input_stage extracted, unless a corner is named.
+`signoff sim` with every leaf extracted, unless a corner is named.
 
 Linearity
 ~~~~~~~~~
@@ -241,14 +241,14 @@ line at full scale.
    * - high, 0.5 to 20 kV/m
      - 15.258
      - -0.013
-     - 0.000
+     - 0.0006
    * - low, 5 to 200 kV/m
      - 1.5258
-     - -0.014
-     - 0.000
+     - -0.013
+     - 0.0003
 
-In both ranges the transistor points lie within 0.0003% of full scale of
-their line, and the model points within 0.0014%. The two ranges' slopes differ
+In both ranges the transistor points lie within 0.0006% of full scale of
+their line, and the model points within 0.0018%. The two ranges' slopes differ
 by exactly the factor of ten of the strip counts, because RF_LO is 2 of the
 same strips as RF_HI's 20.
 
@@ -273,8 +273,8 @@ would, because at 20 times full scale IN would otherwise be driven to about
      - -0.24 to 1110
      - 0.15
    * - 20 times full scale (400 kV/m)
-     - -1.1 to 1799
-     - 0.38
+     - -2.3 to 1800
+     - 0.39
 
 Range change under signal
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -291,11 +291,11 @@ reference run held in that range.
      - Largest deviation (mV)
      - Settling time (us)
    * - high to low range
-     - 54.3
-     - 34.1
+     - 53.3
+     - 40.8
    * - low to high range
-     - 286.0
-     - 81.2
+     - 285.6
+     - 85.8
 
 RANGE pin
 ~~~~~~~~~
@@ -318,38 +318,38 @@ current and the output's peak-to-peak.
      - ss_cold
      - ff_hot
    * - rising threshold (V)
-     - 1.113 (0.62 VDD)
-     - 1.021 (0.63 VDD)
-     - 1.186 (0.60 VDD)
+     - 1.114 (0.62 VDD)
+     - 1.022 (0.63 VDD)
+     - 1.187 (0.60 VDD)
    * - falling threshold (V)
      - 0.711 (0.40 VDD)
      - 0.576 (0.36 VDD)
      - 0.842 (0.43 VDD)
    * - hysteresis (mV)
      - 402
-     - 445
-     - 344
+     - 446
+     - 345
    * - current into RANGE held high (nA)
-     - 84.3
-     - 69.8
-     - 100.1
+     - 84.5
+     - 70.0
+     - 100.3
    * - extra supply current at any held voltage, at most (uA)
      - 0.37
      - 0.23
      - 0.52
    * - transimpedance against the selected range's own resistor, worst step (%)
-     - -0.013
+     - -0.012
      - -0.021
      - -0.011
    * - output peak-to-peak with no input, worst step (mV)
      - under 0.0001
      - under 0.0001
-     - under 0.0001
+     - 0.0001
 
 Every step selects one range within 1% of its own resistor, and neither the
 staircase nor the ramps show an extra crossing or an oscillation. The pull-down
 is strongest at ff, 1.98 V and -40 C, where a pin driven high through 1 kohm
-sources 167 nA. A floating pin selects the low range at every corner and for
+sources 168 nA. A floating pin selects the low range at every corner and for
 every leakage direction, with under 2 nA through the pull-down. A pin held at
 mid-supply through 10 kohm sits at 0.81 to 0.99 V, inside the hysteresis band,
 so the range it selects depends on the trigger's state at power-up: the low
@@ -465,19 +465,55 @@ model_agreement.
 Layout
 ------
 
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Sign-off configuration
+   * - fw_input_stage
+     - 257.1 by 155.9
+     - 40,072
+     - signoff/core.toml
+   * - fw_feedback
+     - 205.9 by 115.6
+     - 23,808
+     - signoff/feedback.toml
+   * - fw_output_stage
+     - 140.2 by 62.9
+     - 8,816
+     - signoff/output_stage.toml
+   * - fw_bias
+     - 123.4 by 91.2
+     - 11,245
+     - signoff/bias.toml
+
+The four leaves hold 83,941 um2 before assembly. Each passes DRC in the kit's
+KLayout deck and in Magic's full rules, and LVS, in its own configuration. The
+input pair is a common-centroid array of eight units (ABBA over BAAB), the
+folding sinks four point-symmetric rows, the Miller capacitors one 2 x 4 MIM
+array (ABBA over BAAB), and the beta multiplier's 1 to 8 pair a row with MN1
+in the middle of MN2, each with its dummies as the outer fingers of its own
+diffusion. The feedback resistors are a serpentine of 24 strips with a dummy
+at each side, and IN leaves the feedback network on one wire guarded by VSS,
+with no extracted capacitance to OUT, AMP_OUT or RANGE. INP and INN carry
+349.2 and 351.8 fF of extracted wiring with 6.5 fF between them, and GP and
+GN 387.11 and 387.16 fF in the output stage, 326 fF of each being Magic's
+count of the top-plate metal over the Miller capacitors' bottom plates. doc/layout.rst gives the
+arrangement, ports and wiring of every leaf and the floorplan of the four.
+
 .. image:: fw_input_stage_layout.png
    :alt: fw_input_stage layout
 
-fw_input_stage measures 40,072 um2 (257.1 by 155.9 um), 9.2% over the
-footprints of its devices, and passes DRC in the kit's KLayout deck and in
-Magic's full rules, and LVS, in `signoff run signoff/core.toml`. The input pair
-is a common-centroid array of eight units (ABBA over BAAB), the folding sinks
-four point-symmetric rows, and the mirror an interdigitated array, each with
-its dummies as the outer fingers of its own diffusion and a tap strip between
-every two rows. INP and INN carry 349.2 and 351.8 fF of extracted wiring with
-6.5 fF between them, and the core 3.39 pF in all. doc/layout.rst gives the
-arrangement, the wiring of every sensitive net and the floorplan of the four
-leaves.
+.. image:: fw_feedback_layout.png
+   :alt: fw_feedback layout
+
+.. image:: fw_output_stage_layout.png
+   :alt: fw_output_stage layout
+
+.. image:: fw_bias_layout.png
+   :alt: fw_bias layout
 
 Notes
 -----

@@ -558,3 +558,27 @@ against 41.98 uA from the schematic, with the gain 0.3 dB lower. The schematic
 now has the drawn fingers (nf = 4, 2 and 2), and both give 41.19 uA. Giving the
 bias replicas MA2 and MA5 the same finger widths moved the supply by 0.02 uA
 only, so they keep their single fingers.
+
+The start-up fault stopped failing once the bias was drawn
+----------------------------------------------------------
+
+The planted start-up fault patched only the bias schematic. Once
+signoff/foul_weather.toml gave fw_bias its layout, every testbench simulated
+the extracted bias, which the patch did not touch, so the start-up row passed
+with the fault in place and the fault check failed. The patch now leaves the
+start-up pull-down off VBP in the layout script as well, where one metal2
+strap is left out, and the fault builds both netlist and layout. The drawn
+bias then matches its patched schematic, and the start-up row fails at ss_cold
+with the output 217 mV from VCM after a 1 us ramp. At tt and ff_hot the core
+starts without the pull-down, through coupling during the ramp, as it did
+before the bias was drawn.
+
+The noise density sweep saved nothing
+-------------------------------------
+
+`make plots` stopped at the noise testbench: ngspice refused the density sweep
+with "no data saved for Noise analysis". The testbench saves only the
+spectrum vectors for its one-point runs, which make no integrated-noise plot,
+but the sweep makes one, and with none of its vectors on the save list
+ngspice runs neither. The save list now names inoise_total and onoise_total as
+well. The one-point figures of the noise rows do not change.

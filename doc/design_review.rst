@@ -184,11 +184,10 @@ its script), the model, its testbench and the datasheet, and re-ran the
 figures they doubted. A third read the plan for drawing every leaf against the
 netlists and the kit's Magic procedures. Case 24 came from a run of the whole
 circuit with RANGE held at fixed voltages. The numbers are the reviewers'.
-Cases 16, 18 and 19 are met in the schematics and the SPICE levels (MIM
-arrays of equal units, RF_HI as 20 strips of 200.05 um, wire loads moved to
-the levels above) but are covered only once fw_feedback, fw_output_stage and
-fw_bias are drawn and judged in their own configurations, so they are not
-listed here.
+Cases 16, 18 and 19 were first met in the schematics and the SPICE levels
+(MIM arrays of equal units, RF_HI as 20 strips of 200.05 um, wire loads moved
+to the levels above), and are covered now that every leaf is drawn and judged
+in its own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +239,20 @@ listed here.
      - DRC of signoff/core.toml (KLayout and Magic's full rules), and the
        core's area in the layout description: 40,072 um2, 9.2% over 36,705
        um2 of device footprints.
+   * - 16
+     - The kit's cap_mim_m3_1 generator clamps a side over 30 um to 30 um with
+       only a message, so CF_HI, CF_LO and the Miller capacitors would be
+       drawn at 1.8 pF each, and side by side the two Miller capacitors'
+       centroids would lie 61 um apart.
+     - serious
+     - Arrays of equal units of at most 30 um with the same units in the
+       schematic (CF_HI 2 x 2, CF_LO 3 x 3, each Miller capacitor 2 x 2), and
+       the Miller capacitors interleaved in one 2 x 4 array.
+     - LVS of signoff/feedback.toml and signoff/output_stage.toml, which
+       match the drawn units one for one. tests/layout.test: the Miller
+       capacitors' centroids are 0.000 um apart, and the planted patch
+       tests/faults/miller_order_swapped.patch fails with them 16.35 um
+       apart.
    * - 17
      - The testbenches read devices by name (@r.xtia.xfb.xrhi.rbody for the
        reference resistance, @m...xbias.xmn1 for the bias current), which a
@@ -252,14 +265,34 @@ listed here.
      - tests/benches.test, which finds no device probe in any testbench of a
        row, of the model or of a record; tests/feedback.test, which holds the
        replica to the netlisted strips.
+   * - 18
+     - Each series strip of res_high_po adds the kit model's head resistance
+       (about 0.96 kohm), so 40 strips read about 1% above one device of the
+       same length, the whole transimpedance row at tt.
+     - moderate
+     - 20 strips, the same strips in the schematic, the strip length set for
+       4.000 Mohm at tt, and RF_LO exactly 2 strips.
+     - transimpedance_typical at tt with every leaf extracted:
+       @@TI_HIGH@@% in the high range and @@TI_LOW@@% in the low range; the own
+       row of signoff/feedback.toml, -0.0121% with the feedback network alone
+       extracted.
+   * - 19
+     - The wires between leaves had loads only inside the leaf schematics, so
+       drawing a leaf would drop them from every testbench.
+     - moderate
+     - Estimated loads at the levels above, 0.1 fF per um of each wire in the
+       floorplan of the drawn leaves, and none in a leaf schematic.
+     - tests/wire_loads.test, which finds no ideal capacitor in any leaf
+       netlist and a load on every net between two leaves in
+       spice/fw_amplifier.spice or spice/fw_tia.spice.
    * - 20
      - With RANGE held high the pull-down sank 1.9 uA at tt and 2.3 uA at
        ff_hot from the pin's driver.
      - moderate
      - 40 nfet_01v8 of 0.42/17 um in series with their gates at VDD (680 um).
-     - `make range-pin`: the pin current with RANGE high is 84.3 nA at tt,
-       69.8 nA at ss_cold and 100.1 nA at ff_hot, and 167 nA at ff, 1.98 V,
-       -40 C, where the string is strongest (schematic).
+     - `make range-pin`: the pin current with RANGE high is 84.5 nA at tt,
+       70.0 nA at ss_cold and 100.3 nA at ff_hot, and 168 nA at ff, 1.98 V,
+       -40 C, where the string is strongest (every leaf extracted).
    * - 21
      - model_agreement compares one number that both sides take from the same
        resistor, so a model with CF three times too large passed, and the low

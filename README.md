@@ -47,11 +47,9 @@ selects one range cleanly.
 ## Results
 
 Every figure below comes from `signoff run signoff/foul_weather.toml`. Its
-testbenches simulate fw_input_stage as extracted from its layout (wiring
-capacitance included) and fw_bias, fw_output_stage and fw_feedback from their
-schematic netlists with estimated wire loads, which the Source column calls
-"extracted core". signoff prints such rows as "met on the schematic" because
-three of the four leaves are not drawn.
+testbenches simulate all four leaves as extracted from their layouts (wiring
+capacitance included), with estimated loads on the wires between the leaves,
+which the Source column calls "extracted leaves".
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -110,23 +108,25 @@ from a clean clone with an empty HOME. `make crossings`,
 `make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
 `make range-change` and `make range-pin` write the records, and `make plots`
 draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
-the layout picture.
+the layout pictures.
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
 Tcl with tcllib, the sky130A kit under $PDK_ROOT, Python with the klayout module for the
-layout picture, and signoff, the sign-off command that judges every row of the
+layout checks and pictures, and signoff, the sign-off command that judges every row of the
 specification over corners and mismatch. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that every failure stands
-in signoff/pending with its reason, and that list is empty.
+in signoff/pending with its reason. That list holds one row of the project's
+own, the feedback network's area against the layout rules, which no
+configuration judges.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols, the source of the leaf netlists |
-| layout/ | fw_input_stage.tcl, the Magic script that draws the core |
+| layout/ | one Magic script a leaf (fw_input_stage.tcl, fw_feedback.tcl, fw_output_stage.tcl, fw_bias.tcl) and the painting procedures they share (procs.tcl) |
 | model/ | fw_tia.sv, the real-number model, and its testbench |
 | spice/ | fw_amplifier and fw_tia, hand-written |
 | benches/ | ngspice testbenches of the rows, the model testbench's decks (model/) and the characterisation records (characterisation/) |
-| signoff/ | the sign-off configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, and each drawn leaf alone), the locked limits and the pending list |
 | scripts/ | netlisting, the model testbench, records, plots and the layout picture |
 | tests/ | the project's own tests and the planted faults |
 | doc/ | the datasheet and its plots, the layout, records, design review and design notes |
