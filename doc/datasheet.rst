@@ -91,8 +91,8 @@ two rows compare the real-number model with the same transistor circuit.
    * - input noise at 30 Hz (nV/rtHz)
      - at most 150
      - 77.7
-     - 79.6
-     - 78.8
+     - 79.4
+     - 78.9
      - extracted leaves
    * - stretch: input noise at 30 Hz at tt (nV/rtHz)
      - at most 80, gates nothing
@@ -108,83 +108,83 @@ two rows compare the real-number model with the same transistor circuit.
      - extracted leaves
    * - open-loop gain, both ranges (dB)
      - at least 85
-     - 109.3
-     - 107.2
+     - 109.0
+     - 106.6
      - 94.7
      - extracted leaves
    * - phase margin, low range (deg)
      - at least 55
-     - 67.8
-     - 68.7
-     - 66.2
+     - 67.4
+     - 67.6
+     - 66.1
      - extracted leaves
    * - phase margin, high range (deg)
      - at least 55
-     - 78.1
-     - 77.9
-     - 77.5
+     - 78.2
+     - 77.7
+     - 77.7
      - extracted leaves
    * - peak against current times own resistance, high range (%)
      - within 1
      - -0.013
-     - -0.076
+     - -0.079
      - -0.010
      - extracted leaves
    * - peak against current times own resistance, low range (%)
      - within 1
-     - -0.014
-     - -0.076
-     - -0.012
+     - -0.013
+     - -0.079
+     - -0.011
      - extracted leaves
    * - peak against 4 Mohm, high range (%)
      - within 1 at tt
-     - -0.013
+     - -0.012
      -  
      -  
      - extracted leaves
    * - peak against 400 kohm, low range (%)
      - within 1 at tt
-     - -0.013
+     - -0.012
      -  
      -  
      - extracted leaves
    * - worst of 40 mismatch samples, 20 kV/m (%)
      - within 1 at ss_cold
      -  
-     - -0.234
+     - -0.246
      -  
      - extracted leaves, mismatch on every device
    * - supply current (uA)
      - at most 60 at tt
-     - 42.0
+     - 41.2
      -  
      -  
      - extracted leaves
    * - output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV)
      - within 20
-     - -0.037
-     - -0.044
-     - 0.038
+     - -0.122
+     - -0.121
+     - -0.048
      - extracted leaves
    * - model peak against the transistors at 10 kV/m (%)
      - within 2
      - 0.0001
      - 0.0015
-     - 0.0001
+     - 0.0000
      - model and extracted leaves
    * - model waveform against the transistors, worst of both ranges (% of peak)
      - at most 1, the project's own row
-     - 0.091
-     - 0.109
-     - 0.093
+     - 0.110
+     - 0.113
+     - 0.108
      - model and extracted leaves
 
 The mismatch row takes its reference resistance from a replica of the
 feedback strips in the testbench, which draws its own mismatch, so the spread
-of its 40 samples (-0.234 to 0.110%) includes the replica's own, about 0.08%
+of its 40 samples (-0.246 to 0.100%) includes the replica's own, about 0.08%
 one sigma in the high range. The run ends SIGNOFF PASS. The supply current is
 rated at tt only, and the
-same startup testbench prints 28.4 uA at ss_cold and 57.5 uA at ff_hot. The
+same startup testbench prints 27.2 uA at ss_cold and 57.3 uA at ff_hot. The
 crossings of the specification's ranges, the noise ranking by device and the
 10 kV/m leakage run at ff_hot are in Records.
 
@@ -392,56 +392,60 @@ each corner:
      - ff_hot
    * - rf_hi (Mohm)
      - 3.9996
-     - 4.2789
+     - 4.2790
      - 3.6461
    * - rf_lo (kohm)
-     - 399.95
-     - 427.89
+     - 399.96
+     - 427.90
      - 364.61
    * - cf_hi, cf_lo (pF)
-     - 4.98, 15.00
-     - 5.59, 16.83
-     - 4.40, 13.26
+     - 5.22, 15.69
+     - 5.83, 17.52
+     - 4.64, 13.95
    * - C_in (pF)
-     - 103.6
-     - 103.5
      - 103.8
+     - 103.7
+     - 104.0
    * - A0 (dB)
-     - 108.7
-     - 106.5
-     - 94.1
+     - 108.3
+     - 105.8
+     - 94.0
    * - GBW (MHz)
-     - 1.24
-     - 0.83
-     - 1.72
+     - 1.18
+     - 0.79
+     - 1.63
    * - second pole (MHz)
-     - 0.77
-     - 0.66
-     - 0.85
+     - 0.73
+     - 0.59
+     - 0.82
    * - offset (uV)
-     - 9.9
-     - 9.9
-     - 60.2
+     - 11.6
+     - 12.4
+     - 66.2
    * - slew (V/us)
-     - 0.56
-     - 0.37
-     - 0.80
+     - 0.53
+     - 0.35
+     - 0.76
    * - model and transistor peak at 10 kV/m (V)
      - 0.15258
      - 0.16324
-     - 0.13909
+     - 0.13910
    * - model_agreement, peak against peak (%)
-     - 0.00013
+     - 0.0001
      - 0.0015
-     - 0.00011
+     - 0.0000
    * - largest waveform difference, high range (% of peak)
-     - 0.054
-     - 0.066
-     - 0.045
+     - 0.110
+     - 0.113
+     - 0.108
    * - largest waveform difference, low range (% of peak)
      - 0.091
-     - 0.109
+     - 0.110
      - 0.093
+
+cf_hi and cf_lo are read from the extracted feedback network, so they
+include the capacitance that Magic adds over each MIM unit's plates (about
+4.5%, described with the layout).
 
 The peak is the current times rf_hi on both sides, so model_agreement agrees
 by construction and checks only RF and the wiring of fw_tia. The waveform

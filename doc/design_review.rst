@@ -273,7 +273,7 @@ in its own configuration.
      - 20 strips, the same strips in the schematic, the strip length set for
        4.000 Mohm at tt, and RF_LO exactly 2 strips.
      - transimpedance_typical at tt with every leaf extracted:
-       @@TI_HIGH@@% in the high range and @@TI_LOW@@% in the low range; the own
+       -0.0121% in the high range and -0.0123% in the low range; the own
        row of signoff/feedback.toml, -0.0121% with the feedback network alone
        extracted.
    * - 19
@@ -308,8 +308,8 @@ in its own configuration.
        low-range edge, read as 0.07% of peak error.
      - moderate
      - A 2 us maximum step wherever a peak or a waveform is read.
-     - The transimpedance rows in the low range (-0.014% at tt, against
-       0.053% before), the model testbench, which fails when its transistor
+     - The transimpedance rows in the low range (-0.013% at tt with every
+       leaf extracted, against 0.053% before), the model testbench, which fails when its transistor
        step exceeds 2 us, and `make linearity`, re-run.
    * - 23
      - INP and INN carried 385.7 and 380.9 fF with 25 fF between them, and GP
@@ -319,7 +319,8 @@ in its own configuration.
        a matching stub on GN.
      - The extracted wiring capacitances in the layout description: INP and
        INN 349.2 and 351.8 fF with 6.5 fF between them, F1 and F2 462.5 and
-       459.6 fF, GP and GN 3.20 and 3.16 fF.
+       459.6 fF, GP and GN 3.20 and 3.16 fF in the core and 387.11 and
+       387.16 fF in the output stage.
    * - 24
      - With RANGE held near its inverter's threshold the loop oscillated
        (3.4 kHz at tt and 1.22 V, 10.9 kHz at ff_hot and 1.525 V), or sat in

@@ -79,7 +79,7 @@ its own capacitance again as wiring: 669 fF from IN to NL and 224 fF from IN
 to NH in the feedback network, and 326 fF from each of GP and GN to AMP_OUT in
 the output stage. The testbenches simulate it as drawn, which makes CF and the
 Miller capacitors about 4.5% larger than the schematic's. The loop testbench
-reads IN at 20.985 pF with the extracted feedback network against 20.049 pF
+reads IN at 20.983 pF with the extracted feedback network against 20.049 pF
 from the schematic at tt (`signoff sim signoff/foul_weather.toml loop --corner
 tt`, with and without --schematic).
 

@@ -53,45 +53,56 @@ which the Source column calls "extracted leaves".
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| input noise at 30 Hz (nV/rtHz) | at most 150 | 77.7 | 79.6 | 78.8 | extracted core |
-| stretch: input noise at 30 Hz (nV/rtHz) | at most 80 at tt, gates nothing | 77.7 | | | extracted core |
-| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 | extracted core |
-| open-loop gain, both ranges (dB) | at least 85 | 109.3 | 107.2 | 94.7 | extracted core |
-| phase margin, low range (deg) | at least 55 | 67.8 | 68.7 | 66.2 | extracted core |
-| phase margin, high range (deg) | at least 55 | 78.1 | 77.9 | 77.5 | extracted core |
-| peak against current times own resistance, high range (%) | within 1 | -0.013 | -0.076 | -0.010 | extracted core |
-| peak against current times own resistance, low range (%) | within 1 | -0.014 | -0.076 | -0.012 | extracted core |
-| peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.013, -0.013 | | | extracted core |
-| worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.234 | | extracted core |
-| supply current (uA) | at most 60 at tt | 42.0 | | | extracted core |
-| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.037 | -0.044 | 0.038 | extracted core |
-| model peak against the transistors at 10 kV/m (%) | within 2 | 0.0001 | 0.0015 | 0.0001 | model and extracted core |
-| model waveform against the transistors, both ranges (% of peak) | at most 1 (own row) | 0.091 | 0.109 | 0.093 | model and extracted core |
+| input noise at 30 Hz (nV/rtHz) | at most 150 | 77.7 | 79.4 | 78.9 | extracted leaves |
+| stretch: input noise at 30 Hz (nV/rtHz) | at most 80 at tt, gates nothing | 77.7 | | | extracted leaves |
+| input current noise, 1 to 100 Hz, high range (pA rms) | at most 1.2 | 0.68 | 0.59 | 0.78 | extracted leaves |
+| open-loop gain, both ranges (dB) | at least 85 | 109.0 | 106.6 | 94.7 | extracted leaves |
+| phase margin, low range (deg) | at least 55 | 67.4 | 67.6 | 66.1 | extracted leaves |
+| phase margin, high range (deg) | at least 55 | 78.2 | 77.7 | 77.7 | extracted leaves |
+| peak against current times own resistance, high range (%) | within 1 | -0.013 | -0.079 | -0.010 | extracted leaves |
+| peak against current times own resistance, low range (%) | within 1 | -0.013 | -0.079 | -0.011 | extracted leaves |
+| peak against 4 Mohm and 400 kohm (%) | within 1 at tt | -0.012, -0.012 | | | extracted leaves |
+| worst of 40 mismatch samples, 20 kV/m (%) | within 1 at ss_cold | | -0.246 | | extracted leaves |
+| supply current (uA) | at most 60 at tt | 41.2 | | | extracted leaves |
+| output error 2 ms after a 1 us or 10 ms supply ramp, worst (mV) | within 20 | -0.122 | -0.121 | -0.048 | extracted leaves |
+| model peak against the transistors at 10 kV/m (%) | within 2 | 0.0001 | 0.0015 | 0.0000 | model and extracted leaves |
+| model waveform against the transistors, both ranges (% of peak) | at most 1 (own row) | 0.110 | 0.113 | 0.108 | model and extracted leaves |
 
 The specification holds the absolute transimpedance only at tt, because
 res_high_po moves with the corner. The last line of the run is
 `SIGNOFF PASS foul_weather`.
 
-signoff/core.toml judges the drawn core alone, and its last line is
-`SIGNOFF PASS core`: no DRC error in the kit's KLayout deck or in Magic's full
-rules, a unique LVS match, 40,072 um2 of core area, 3.39 pF of extracted
-wiring, and 79.6 nV/rtHz of input noise at 30 Hz at ss_cold, the worst corner.
-Its planted fault, one pair unit drawn as the other input's device, fails LVS. The
-planted faults of signoff/foul_weather.toml are a start-up pull-down left off
-its net, which fails the start-up row, RANGE tied low inside fw_tia, which
-fails model_agreement, and a model whose low range takes the high range's
-feedback capacitance, which fails model_waveform and passes model_agreement.
-The project's own tests (tests/) read the core's units back from the GDS and
-hold the two sides' centroids of the pair, the sinks and the mirror within
-0.5 um, and find no via cut without a second cut beside it. A patch that draws
-the pair as M1 M1 M2 M2 fails the centroid test, although DRC, LVS and
-extraction all pass with it.
+Each drawn leaf has its own configuration, which runs DRC in the kit's
+KLayout deck and in Magic's full rules, LVS and extraction on that leaf alone,
+and one row with that leaf extracted and the others from their schematics.
+Every one ends SIGNOFF PASS:
+
+| Configuration | Leaf | Area (um2) | Extracted wiring (pF) | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| signoff/core.toml | fw_input_stage | 40,072 | 3.39 | input noise at 30 Hz, at most 150 nV/rtHz | 77.7 | 79.6 | 78.8 |
+| signoff/feedback.toml | fw_feedback | 23,808 | 2.04 | high-range transimpedance at tt, within 1% | -0.012 | | |
+| signoff/output_stage.toml | fw_output_stage | 8,816 | 0.93 | low-range phase margin, at least 55 deg | 67.8 | 67.9 | 66.7 |
+| signoff/bias.toml | fw_bias | 11,245 | 0.65 | output error after a 1 us or 10 ms supply ramp, within 20 mV | -0.035 | -0.043 | 0.049 |
+
+The core's planted fault, one pair unit drawn as the other input's device,
+fails LVS. The planted faults of signoff/foul_weather.toml are a start-up
+pull-down left off its net in the bias schematic and layout, which fails the
+start-up row at ss_cold, RANGE tied low inside fw_tia, which fails
+model_agreement, and a model whose low range takes the high range's feedback
+capacitance, which fails model_waveform and passes model_agreement. The
+project's own tests (tests/) draw every leaf afresh, find no via cut without a
+second cut beside it, and read the units of the input pair, the sinks, the
+mirror, the beta multiplier's pair and mirror and the Miller capacitors back
+from the GDS, holding each group's two centroids within 0.5 um. Planted
+patches that swap units of the pair, the Miller array and the beta pair fail
+that test, although DRC, LVS and extraction all pass with the pair's.
 
 doc/datasheet.rst is the datasheet: pins, conditions, every row at each
 corner, the curves, the characterisation records (linearity, overload, range
 change, the RANGE pin) and what the model leaves out. model/fw_tia.sv is the
 real-number model (Icarus 13), with its parameters taken from block runs at
-each corner. doc/layout.rst describes the core's layout, doc/records.rst the
+each corner. doc/layout.rst describes the four leaves' layouts and their
+floorplan, doc/records.rst the
 crossings, noise ranking and leakage run, and doc/design_review.rst and
 doc/design_notes.rst the review cases and every failure met.
 
