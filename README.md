@@ -114,8 +114,9 @@ transient at tt, which prints the output peak (peak_mv) in both ranges.
 `make check` writes the netlists, draws the layouts, runs the project's own
 tests and then every sign-off configuration in signoff/. CI runs `.ci/run`, which installs what
 is missing and calls `make check`, and prints signoff/pending. A whole CI run
-took 13 min on this machine (8 cores, shared with other work during the run),
-from a clean clone with an empty HOME. `make crossings`,
+took 23 min 23 s on this machine (8 cores), from a clean clone with an empty
+HOME, most of it in the sign-off of the whole circuit (16 min of simulation
+and 4.5 min of planted faults). `make crossings`,
 `make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
 `make range-change` and `make range-pin` write the records, and `make plots`
 draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
