@@ -12,13 +12,16 @@ There is no trim and no control logic.
 The amplifier is a PMOS-input folded cascode (fw_input_stage) with a floating
 class-AB output stage (fw_output_stage) and Miller compensation, biased by a
 weak-inversion beta multiplier with start-up (fw_bias). The feedback network
-(fw_feedback) holds one res_high_po resistor and one cap_mim_m3_1 capacitor a
-range, with a force T-switch inside the loop and a sense T-switch that carries
-only the load current, so neither switch's resistance enters the gain. Each
-resistor is a chain of equal 0.35 by 200.05 um strips (20 for 4 Mohm, 2 for
-400 kohm) and each capacitor an array of equal MIM units, as the layout draws
-them. RANGE enters through a Schmitt trigger. All four leaf cells are drawn,
-and the figures below are simulated on their extracted netlists.
+(fw_feedback) holds one res_high_po resistor, one cap_mim_m3_1 capacitor, a
+force T-switch and a sense T-switch a range. The force switch lies inside the
+loop, so its resistance stays out of the gain. The sense switch carries only
+the load current, so its resistance enters the gain only as its ratio to the
+1 Mohm load, which makes most of the transimpedance error under Electrical
+characteristics. Each resistor is a chain of equal 0.35 by 200.05 um strips
+(20 for 4 Mohm, 2 for 400 kohm) and each capacitor an array of equal MIM
+units, as the layout draws them. RANGE enters through a Schmitt trigger. All
+four leaf cells are drawn, and the figures below are simulated on their
+extracted netlists.
 
 Pins
 ----

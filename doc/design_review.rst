@@ -333,3 +333,10 @@ in its own configuration.
        over 40 ms at three corners, reading the range selected, the
        transimpedance, the extra supply current and the output's
        peak-to-peak at every step.
+   * - 25
+     - The description said neither switch's resistance enters the gain, but
+       the load current crosses the sense switch: -0.079% at ss_cold with
+       1 Mohm, under 0.001% without.
+     - minor
+     - Described as its ratio to the load.
+     - sense_drop_mv in the field-mill testbench.

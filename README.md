@@ -29,10 +29,11 @@ following Lemonou et al., "Low Noise-Low Power Transimpedance Amplifier Design
 for Electric Field Sensing" (Section III.B). Each range has one res_high_po
 resistor, drawn as equal series strips (20 for 4 Mohm, 2 for 400 kohm), and
 one cap_mim_m3_1 capacitor, drawn as an array of equal units. Its force switch
-lies inside the loop and its sense switch carries only the load current, so
-neither resistance enters the gain, and the idle range floats at the potential
-of IN. RANGE enters through a Schmitt trigger, so a pin held at any voltage
-selects one range cleanly.
+lies inside the loop, so its resistance stays out of the gain. Its sense switch
+carries only the load current, so its resistance enters the gain only as its
+ratio to the 1 Mohm load, which makes most of the transimpedance error under
+Results. The idle range floats at the potential of IN. RANGE enters through a
+Schmitt trigger, so a pin held at any voltage selects one range cleanly.
 
 ## Ports
 
