@@ -185,11 +185,10 @@ two rows compare the real-number model with the same transistor circuit.
 The mismatch row takes its reference resistance from a replica of the
 feedback strips in the testbench, which draws its own mismatch, so the spread
 of its 40 samples (-0.246 to 0.100%) includes the replica's own, about 0.08%
-one sigma in the high range. The run ends SIGNOFF PASS. A whole CI run
-(.ci/run from a clean clone, with every sign-off configuration) took 23 min
-23 s on 8 cores. The supply current is
-rated at tt only, and the
-same startup testbench prints 27.2 uA at ss_cold and 57.3 uA at ff_hot. The
+one sigma in the high range. The run ends SIGNOFF PASS. The last whole CI run
+(.ci/run from a clean clone, with every sign-off configuration) took 31 min
+30 s on 8 cores, and earlier runs of the same circuit 21 to 28 min. The supply
+current is rated at tt only, and the same startup testbench prints 27.2 uA at ss_cold and 57.3 uA at ff_hot. The
 crossings of the specification's ranges, the noise ranking by device and the
 10 kV/m leakage run at ff_hot are in Records.
 

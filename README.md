@@ -113,15 +113,17 @@ doc/design_notes.rst the review cases and every failure met.
 transient at tt, which prints the output peak (peak_mv) in both ranges.
 `make layout` runs every leaf's layout script into build/layout/CELL.gds.
 `make check` writes the netlists, draws the layouts, runs the project's own
-tests and then every sign-off configuration in signoff/. CI runs `.ci/run`, which installs what
-is missing and calls `make check`, and prints signoff/pending. A whole CI run
-took 23 min 23 s on this machine (8 cores), from a clean clone with an empty
-HOME, most of it in the sign-off of the whole circuit (16 min of simulation
-and 4.5 min of planted faults). `make crossings`,
-`make noise-ranking`, `make leakage`, `make linearity`, `make overload`,
-`make range-change` and `make range-pin` write the records, and `make plots`
-draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) and renders
-the layout pictures.
+tests and then every sign-off configuration in signoff/. CI runs `.ci/run`,
+which installs what is missing and calls `make check`, and prints
+signoff/pending. The last whole CI run, from a clean clone with an empty HOME
+on this machine (8 cores), took 31 min 30 s, over the 30 minutes that CI aims
+at. Most of it is the sign-off of the whole circuit (22 min of simulation and
+7 min of planted faults), and most of that simulation is 46 field-mill
+transients of 2.7 to 3.7 min each. Earlier runs of the same circuit took 21
+to 28 min here. `make crossings`, `make noise-ranking`, `make leakage`,
+`make linearity`, `make overload`, `make range-change` and `make range-pin`
+write the records, and `make plots` draws the datasheet's curves with gnuplot
+(Debian's gnuplot-nox) and renders the layout pictures.
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
 Tcl with tcllib, the sky130A kit under $PDK_ROOT, Python with the klayout module for the
